@@ -1,0 +1,99 @@
+"""Figures of the whole-circuit benches, from the raw file and netlist of one run.
+
+python3 -m lulad.post drive | power_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, raw, soa
+
+SUPPLIES = ("vvdd", "vv3", "vv6", "vv9")
+RAILS = {0: None, 1: "v3", 3: "v6", 2: "v9"}  # gray code of level1 level0
+
+
+def soa_lines(folder, vectors):
+    found = netlist.devices([folder / "run.sp"])
+    worst = soa.check(vectors, found)
+    lines = [f"soa: {len(found)} MOS devices checked"]
+    for key, item in worst.items():
+        lines.append(f"soa: worst {key} {item.value:.4f} V on {item.device} at {item.time * 1e6:.4f} us")
+        lines.append(f"{key}_max_v = {item.value:.6g}")
+    return lines
+
+
+def commands(vectors):
+    """[(time, level code)] at each change of level[1:0], from the pins' crossings of half the supply."""
+    time, half = vectors["time"], raw.voltage(vectors, "vdd") / 2
+    bits = [raw.voltage(vectors, name) > half for name in ("level0", "level1")]
+    code = bits[0].astype(int) + 2 * bits[1].astype(int)
+    changes = np.flatnonzero(np.diff(code)) + 1
+    return [(float(time[index]), int(code[index])) for index in changes]
+
+
+def drive(folder):
+    vectors = raw.read(folder / "drive.raw")
+    time, out = vectors["time"], raw.voltage(vectors, "piezo")
+    pairs = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES]
+    steps = commands(vectors)
+    if len(steps) != 6:
+        raise ValueError(f"the drive bench should command six steps, and {len(steps)} were found")
+    ends = [start for start, _ in steps[1:]] + [float(time[-1])]
+    lines, settles, errors = [], [], []
+    previous = "0"
+    for (start, code), stop in zip(steps, ends):
+        name = RAILS[code]
+        target = float(np.interp(stop, time, raw.voltage(vectors, name))) if name else 0.0
+        settle = measure.settle_time(time, out, target, start, stop)
+        error = measure.hold_error(time, out, target, stop)
+        settles.append(settle)
+        errors.append(error)
+        label = name or "0"
+        lines.append(f"step {previous} to {label}: settled {settle * 1e9:.1f} ns after the command, {error * 1e3:.2f} mV from the rail at the end")
+        previous = label
+    worst, each = measure.quiescent_power(time, pairs, ends)
+    for (start, code), power in zip(steps, each):
+        lines.append(f"level {RAILS[code] or '0'}: {power * 1e6:.2f} uW over the last 0.5 us")
+    lines.append(f"hold_error_mv = {max(errors) * 1e3:.6g}")
+    lines.append(f"settle_ns = {max(settles) * 1e9:.6g}")
+    lines.append(f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}")
+    lines.append(f"quiescent_uw = {worst * 1e6:.6g}")
+    return lines + soa_lines(folder, vectors)
+
+
+def power_up(folder):
+    vectors = raw.read(folder / "power_up.raw")
+    time = vectors["time"]
+    ramp_end = max(supply_up(time, raw.voltage(vectors, source[1:])) for source in SUPPLIES)
+    lines = [f"supplies up at {ramp_end * 1e6:.3f} us"]
+    for name in ("vbias9", "vbias6"):
+        settle = measure.settle_after(time, raw.voltage(vectors, name), ramp_end)
+        lines.append(f"{name}_settle_us = {settle * 1e6:.6g}")
+    return lines + soa_lines(folder, vectors)
+
+
+def supply_up(time, volts, share=0.999):
+    """The first instant at which a supply reaches its final value (within 0.1%)."""
+    final = volts[-1]
+    if not final > 0:
+        raise ValueError("a supply ends at or below 0 V")
+    reached = np.flatnonzero(volts >= share * final)
+    return float(time[reached[0]])
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("drive", "power_up"):
+        raise SystemExit("usage: python3 -m lulad.post drive|power_up")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        lines = (drive if argv[0] == "drive" else power_up)(folder)
+    except ValueError as error:
+        raise SystemExit(f"lulad.post {argv[0]}: {error}") from None
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,36 @@
+.subckt lulad_railgen rail vss ia ib ic vbias
+
+* r2 from the rail to a, then the clamp tap
+XR2A rail r2a vss sky130_fd_pr__res_high_po_0p69 l=843
+XR2B r2a r2b vss sky130_fd_pr__res_high_po_0p69 l=843
+XR2C r2b r2c vss sky130_fd_pr__res_high_po_0p69 l=843
+XR2D r2c r2d vss sky130_fd_pr__res_high_po_0p69 l=843
+XR2E r2d r2e vss sky130_fd_pr__res_high_po_0p69 l=843
+XR2F r2e a vss sky130_fd_pr__res_high_po_0p69 l=843
+XRT a ia vss sky130_fd_pr__res_high_po_0p69 l=318 $ 0.3 v below a at 2 ua
+
+* rail-side mirror of ib
+XPM ib ib rail rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPC g ib rail rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica diode and follower at equal current density
+XRD g g a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF rail g ic vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=4.64 pd=41.2 ps=41.2 $ sixteen diodes, carries ic
+
+* ic and vbias are separate ports, joined by a short poly link
+XRL ic vbias vss sky130_fd_pr__res_high_po_0p69 l=2
+
+* holds g up while the rail is present without vdd
+XHD a a g vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-up clamp, n-well tied to vbias
+XCL vss ia vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold capacitor
+XCH vbias rail sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
+* wire-load estimates
+CWA a vss 10f
+CWG g vss 5f
+CWV vbias vss 10f
+.ends lulad_railgen

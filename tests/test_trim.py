@@ -1,0 +1,145 @@
+import pytest
+
+from lulad import trim
+
+
+def linear_die(offset_v, step_v=0.02):
+    return lambda code: 4.5 + offset_v + (code - trim.NOMINAL_CODE) * step_v
+
+
+def log_line(temperature, code, bias9, bias6, feedback=1.2, reference=1.2):
+    return f"reading {temperature:g} {code} {bias9} {bias6} {feedback} {reference}"
+
+
+def full_log(temperatures, feedback=1.2):
+    lines = ["Circuit: lulad trim search on one die"]
+    for temperature in temperatures:
+        for code in trim.CODES:
+            bias9 = 4.2 + 0.02 * code + (0.1 if temperature != 27 else 0.0)
+            lines.append(log_line(temperature, code, bias9, bias9 - 0.01, feedback))
+    bias9 = 4.2 + 0.02 * trim.NOMINAL_CODE
+    lines.append("repeat" + log_line(temperatures[0], trim.NOMINAL_CODE, bias9, bias9 - 0.01)[7:])
+    return "\n".join(lines) + "\n"
+
+
+# known answers
+
+def test_nominal_die_keeps_code_16():
+    assert trim.search(linear_die(0.0)) == 16
+
+
+def test_low_die_raises_code():
+    # 0.1 v low with 20 mv steps needs exactly five codes up
+    assert trim.search(linear_die(-0.1)) == 21
+
+
+def test_high_die_lowers_code():
+    assert trim.search(linear_die(0.062)) == 13
+
+
+def test_range_ends_clip():
+    assert trim.search(linear_die(-1.0)) == 31
+    assert trim.search(linear_die(1.0)) == 0
+
+
+def test_falling_reading_is_followed():
+    assert trim.search(lambda code: 5.0 - 0.02 * code) == 25
+
+
+def test_tie_goes_to_lower_code():
+    assert trim.search(lambda code: 4.5 + 0.25 * (code - 10.5)) == 10
+
+
+def test_search_reads_every_code_once():
+    asked = []
+    trim.search(lambda code: asked.append(code) or 4.5)
+    assert asked == list(range(32))
+
+
+# code range
+
+@pytest.mark.parametrize("code", [-1, 32, 16.0, "16", True, None])
+def test_codes_outside_range_are_refused(code):
+    with pytest.raises(ValueError):
+        trim.check_code(code)
+
+
+def test_pin_levels_refuse_code_32():
+    with pytest.raises(ValueError):
+        trim.pin_levels(32, 1.8)
+
+
+def test_pin_levels_are_lsb_first():
+    assert trim.pin_levels(16, 1.8) == [0.0, 0.0, 0.0, 0.0, 1.8]
+    assert trim.pin_levels(5, 1.62) == [1.62, 0.0, 1.62, 0.0, 0.0]
+
+
+def test_control_script_steps_every_code_at_each_temperature():
+    script = trim.control_script(1.8, [27, -40])
+    assert script.count("\nop\n") == 65
+    assert script.index("option temp=27") < script.index("option temp=-40")
+    assert "alter" in script and "alterparam" not in script and "reset" not in script
+
+
+# parsing ngspice output
+
+def test_parse_and_figures_at_another_corner():
+    readings = trim.parse(full_log([27, -40]), [27, -40])
+    results = trim.figures(readings, -40)
+    assert results["trim_code"] == 15
+    assert results["bias9_v"] == pytest.approx(4.2 + 0.3 + 0.1)
+    assert results["bias6_v"] == pytest.approx(4.2 + 0.3 + 0.1 - 0.01)
+    assert results["untrimmed_bias9_v"] == pytest.approx(4.2 + 0.32 + 0.1)
+    assert results["code31_bias9_v"] == pytest.approx(4.2 + 0.62 + 0.1)
+
+
+def test_missing_output_fails():
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.parse("", [27])
+
+
+def test_one_missing_code_fails():
+    text = "\n".join(line for line in full_log([27]).splitlines() if not line.startswith("reading 27 7 "))
+    with pytest.raises(trim.TrimError, match="code 7"):
+        trim.parse(text, [27])
+
+
+def test_garbled_reading_fails():
+    text = full_log([27]).replace("reading 27 3 4.26", "reading 27 3 4.2x6")
+    with pytest.raises(trim.TrimError, match="unreadable"):
+        trim.parse(text, [27])
+
+
+def test_simulator_error_fails():
+    text = full_log([27]) + "Error: no such vector vbias9\n"
+    with pytest.raises(trim.TrimError, match="ngspice reported an error"):
+        trim.parse(text, [27])
+
+
+def test_changed_die_fails():
+    text = full_log([27]).replace("repeat 27 16 4.52", "repeat 27 16 4.53")
+    with pytest.raises(trim.TrimError, match="die changed"):
+        trim.parse(text, [27])
+
+
+def test_missing_repeat_fails():
+    text = "\n".join(line for line in full_log([27]).splitlines() if not line.startswith("repeat"))
+    with pytest.raises(trim.TrimError, match="repeated"):
+        trim.parse(text, [27])
+
+
+def test_ignored_temperature_fails():
+    text = full_log([27]) + "\n".join(log_line(-40, code, 4.2 + 0.02 * code, 4.19 + 0.02 * code) for code in trim.CODES)
+    with pytest.raises(trim.TrimError, match="temperature change"):
+        trim.parse(text, [27, -40])
+
+
+def test_converter_off_state_fails():
+    with pytest.raises(trim.TrimError, match="on state"):
+        trim.parse(full_log([27], feedback=0.3), [27])
+
+
+def test_missing_environment_exits_nonzero(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() != 0
