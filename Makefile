@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS = $(sort $(wildcard spice/*.spice)) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = build/soa/drive.save build/soa/rails_first.save build/soa/vdd_first.save
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 
 .PHONY: all build seq test drive clean

@@ -2,7 +2,7 @@ rails_first: rails ramp in 10 us, then VDD, rst_n released with VDD
 .include ../spice/lulad.spice
 .include ../build/soa/rails_first.save
 
-.param trst=20u tend=50u
+.param trst=20u tclk=20u tend=35u
 
 * supplies, ramping, stiff, sinking and sourcing
 vvdd vdd 0 pwl(0 0 10u 0 20u {vdd})
@@ -10,8 +10,8 @@ vv3 v3 0 pwl(0 0 10u {v3})
 vv6 v6 0 pwl(0 0 10u {v6})
 vv9 v9 0 pwl(0 0 10u {v9})
 
-* host signals follow VDD, 1 ns edges through 200 ohm
-vclk_unit clk_unit 0 pulse(0 1 0 1n 1n 49n 100n)
+* host signals follow VDD, 1 ns edges through 200 ohm, clock from VDD up
+vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n)
 bclk clk_source 0 v=v(vdd)*v(clk_unit)
 rclk clk_source clk 200
 vrst_unit rst_unit 0 pwl(0 0 {trst} 0 {trst + 1n} 1)

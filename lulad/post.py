@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the raw file and netlist of one run.
 
-python3 -m lulad.post drive | power_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+python3 -m lulad.post drive | power_up | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
 import os
@@ -71,7 +71,20 @@ def power_up(folder):
     lines = [f"supplies up at {ramp_end * 1e6:.3f} us"]
     for name in ("vbias9", "vbias6"):
         settle = measure.settle_after(time, raw.voltage(vectors, name), ramp_end)
+        if ramp_end + settle > time[-1] - 5e-6:
+            raise ValueError(f"{name} is not shown settled: it entered its final band less than 5 us before the run ended")
         lines.append(f"{name}_settle_us = {settle * 1e6:.6g}")
+    return lines + soa_lines(folder, vectors)
+
+
+def vdd_absent(folder):
+    vectors = raw.read(folder / "vdd_absent.raw")
+    time = vectors["time"]
+    rails = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES[1:]]
+    drawn = sum(measure.mean_power(time, [(np.ones_like(time), amps)], time[0], time[-1]) for _, amps in rails)
+    lines = [f"vbias9 {raw.voltage(vectors, 'vbias9')[-1]:.4f} V, vbias6 {raw.voltage(vectors, 'vbias6')[-1]:.4f} V"]
+    lines.append(f"out_v = {float(np.max(np.abs(raw.voltage(vectors, 'piezo')))):.6g}")
+    lines.append(f"rail_current_ua = {drawn * 1e6:.6g}")
     return lines + soa_lines(folder, vectors)
 
 
@@ -85,11 +98,12 @@ def supply_up(time, volts, share=0.999):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("drive", "power_up"):
-        raise SystemExit("usage: python3 -m lulad.post drive|power_up")
+    benches = {"drive": drive, "power_up": power_up, "vdd_absent": vdd_absent}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        lines = (drive if argv[0] == "drive" else power_up)(folder)
+        lines = benches[argv[0]](folder)
     except ValueError as error:
         raise SystemExit(f"lulad.post {argv[0]}: {error}") from None
     print("\n".join(lines))
