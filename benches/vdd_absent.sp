@@ -29,7 +29,7 @@ cpiezo piezo 0 68p
 * Seconds of hold let leakage discharge what the ramp left on the bias nodes.
 .save v(piezo) v(out) v(vdd) v(v3) v(v6) v(v9) v(vbias9) v(vbias6)
 .save i(vvdd) i(vv3) i(vv6) i(vv9)
-.tran 10n 5 0 10m uic
+.tran 10n 5 0 1m uic
 
 .control
 run

@@ -15,8 +15,11 @@ SUPPLIES = ("vvdd", "vv3", "vv6", "vv9")
 RAILS = {0: None, 1: "v3", 3: "v6", 2: "v9"}  # gray code of level1 level0
 
 
-def soa_lines(folder, vectors):
+def soa_lines(folder, vectors, start=None):
     found = netlist.devices([folder / "run.sp"])
+    if start is not None:
+        kept = vectors["time"] >= start
+        vectors = {name: values[kept] for name, values in vectors.items()}
     worst = soa.check(vectors, found)
     lines = [f"soa: {len(found)} MOS devices checked"]
     for key, item in worst.items():
@@ -85,7 +88,28 @@ def vdd_absent(folder):
     lines = [f"vbias9 {raw.voltage(vectors, 'vbias9')[-1]:.4f} V, vbias6 {raw.voltage(vectors, 'vbias6')[-1]:.4f} V"]
     lines.append(f"out_v = {float(np.max(np.abs(raw.voltage(vectors, 'piezo')))):.6g}")
     lines.append(f"rail_current_ua = {drawn * 1e6:.6g}")
-    return lines + soa_lines(folder, vectors)
+    # The ramp itself is judged in rails_first, whose VDD is 0 V for its first 10 us, at a finer step.
+    hold = max(supply_up(time, raw.voltage(vectors, source[1:])) for source in SUPPLIES[1:]) + 10e-6
+    held = time >= hold
+    drives = {name: drive[held] for name, drive in switch_drives(vectors).items()}
+    for name, drive in drives.items():
+        lines.append(f"{name}: largest gate drive {float(np.max(drive)):.4f} V in the hold")
+    lines.append(f"switch_drive_v = {max(float(np.max(drive)) for drive in drives.values()):.6g}")
+    return lines + [f"hold from {hold * 1e6:.3f} us"] + soa_lines(folder, vectors, hold)
+
+
+def switch_drives(vectors):
+    """Gate drive of each output switch at each instant, the source taken by potential, positive towards on."""
+    def node(name):
+        return raw.voltage(vectors, name)
+
+    out = node("out")
+    return {
+        "S9": np.maximum(node("v9"), out) - node("xdut.g9"),
+        "S6": np.maximum(node("v6"), out) - node("xdut.xout.g6"),
+        "S3": node("xdut.xout.g3") - np.minimum(node("v3"), out),
+        "S0": node("xdut.g0") - np.minimum(0.0, out),
+    }
 
 
 def supply_up(time, volts, share=0.999):

@@ -20,9 +20,11 @@ ON_STATE_TOLERANCE = 0.01
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "trim" / "search.sp"
 
 READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# a failed gmin stepping is not an error while a later method converges, but the
+# transient fallback after source stepping can leave the converter in a false state
 SIMULATOR_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|singular matrix|gmin stepping failed|source stepping failed",
+    r"no such command|singular matrix|source stepping failed|transient op started",
     re.IGNORECASE)
 
 

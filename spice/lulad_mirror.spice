@@ -46,6 +46,9 @@ XIP4 tb4 trim4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * unit sink is w=2 l=20 at 0.25 ua, moderate inversion so that the generator pairs match
 XDN nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=4 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ four units
 XDC ncas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ strong inversion, sets about 0.25 v across the sinks
+* holds the ia and ib cascodes off for a few us after the converter starts, because its start-up overshoot
+* would otherwise pull a and vbias more than 1 v below target
+XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ about 1.4 pf, outrun by vdd ramps faster than about 3 us
 
 * ota tail
 XTL itail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=4 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ four units, 1 ua
@@ -64,6 +67,13 @@ XKA6 i6a ncas a6 a6 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=2.32 p
 XB6 b6 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKB6 i6b ncas b6 b6 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC6 i6c nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=8 ad=2.32 as=2.32 pd=21.2 ps=21.2
+
+* cascode sources held down while vdd is absent
+* Leakage from the rails otherwise lifts a9 to 6.5 V against a cascode gate at 0 V. Each pmos sees its gate at vdd, so it is off whenever vdd is up.
+XHA9 vss vdd a9 a9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHB9 vss vdd b9 b9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHA6 vss vdd a6 a6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHB6 vss vdd b6 b6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire-load estimates
 CWPG pg vss 20f

@@ -17,8 +17,8 @@ XL6C l6b v6 l6c vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 XL6D l6c v6 vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * s3 gate, slew-limited on and hard off
-XM3U g3 p3u m3u v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short switch, small charge dump at turn-off
-XL3 m3u vbias6 v6 v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ saturated long channel at a fixed gate sets the slew
+XM3U m3u p3u v6 v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch on the rail side, so its gate never sees more than v6 - vbias6
+XL3 g3 vbias6 m3u v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ saturated long channel at a fixed gate sets the slew
 XM3D g3 p3d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak pulls hold s6 and s3 off while both their drivers are off
@@ -40,4 +40,9 @@ XW3F w3e v3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 Cg6 g6 vss 10f
 Cg3 g3 vss 10f
 Cn6d n6d vss 3f
+Cm6d m6d vss 5f
+Cl6a l6a vss 5f
+Cl6b l6b vss 5f
+Cl6c l6c vss 5f
+Cm3u m3u vss 5f
 .ends lulad_outstage

@@ -1,13 +1,14 @@
 .subckt lulad_railgen rail vss ia ib ic vbias
 
 * r2 from the rail to a, then the clamp tap
-XR2A rail r2a vss sky130_fd_pr__res_high_po_0p69 l=843
-XR2B r2a r2b vss sky130_fd_pr__res_high_po_0p69 l=843
-XR2C r2b r2c vss sky130_fd_pr__res_high_po_0p69 l=843
-XR2D r2c r2d vss sky130_fd_pr__res_high_po_0p69 l=843
-XR2E r2d r2e vss sky130_fd_pr__res_high_po_0p69 l=843
-XR2F r2e a vss sky130_fd_pr__res_high_po_0p69 l=843
-XRT a ia vss sky130_fd_pr__res_high_po_0p69 l=318 $ 0.3 v below a at 2 ua
+* the string sits over an n-well tied to the rail, so its parasitic capacitance carries a along with a rail ramp instead of holding it back
+XR2A rail r2a rail sky130_fd_pr__res_high_po_0p69 l=843
+XR2B r2a r2b rail sky130_fd_pr__res_high_po_0p69 l=843
+XR2C r2b r2c rail sky130_fd_pr__res_high_po_0p69 l=843
+XR2D r2c r2d rail sky130_fd_pr__res_high_po_0p69 l=843
+XR2E r2d r2e rail sky130_fd_pr__res_high_po_0p69 l=843
+XR2F r2e a rail sky130_fd_pr__res_high_po_0p69 l=843
+XRT a ia rail sky130_fd_pr__res_high_po_0p69 l=318 $ 0.3 v below a at 2 ua
 
 * rail-side mirror of ib
 XPM ib ib rail rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -116,6 +116,17 @@ def test_simulator_error_fails():
         trim.parse(text, [27])
 
 
+def test_gmin_fallback_that_converges_is_accepted():
+    text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n" + full_log([27])
+    assert trim.parse(text, [27])[(27.0, 16)]
+
+
+def test_transient_operating_point_fails():
+    text = "Warning: source stepping failed\nNote: Transient op started\n" + full_log([27])
+    with pytest.raises(trim.TrimError, match="source stepping failed"):
+        trim.parse(text, [27])
+
+
 def test_changed_die_fails():
     text = full_log([27]).replace("repeat 27 16 4.52", "repeat 27 16 4.53")
     with pytest.raises(trim.TrimError, match="die changed"):
