@@ -5,9 +5,12 @@ CELLS = $(sort $(wildcard spice/*.spice)) build/seq/lulad_seq.spice $(KIT_CELLS)
 SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 
-.PHONY: all build seq test drive clean
+.PHONY: all deps build seq test drive clean
 
 all: build
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 build: seq $(SAVES)
 
@@ -20,12 +23,12 @@ build/seq/lulad_seq.spice: rtl/lulad_seq.sv rtl/synth.sh
 build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) lulad/netlist.py
 	$(PYTHON) -m lulad.netlist $@ $< $(CELLS)
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; done
 
-drive: build
+drive: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80
 	$(PYTHON) -m lulad.plot $(RUN)/drive.raw build/drive_tt.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. The state column gives the result of the runs named in the README (schematic, no layout extracted yet).
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. The state column gives the result of the sign-off run recorded in the README, on the schematic netlists (no layout is extracted yet).
 
 .. list-table::
    :header-rows: 1
@@ -16,33 +16,33 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 1
      - On 9-to-6 and 0-to-3 the output is the source of S6 or S3 by potential, so a hard gate drive puts 7.95 V or 6.3 V across the oxide. A check by netlist labels books it as Vgd.
      - blocks soa_vgs_drive
-     - The safe-operating-area check (lulad.soa) takes each source by potential. M6d and M3u are short switches in series with long-channel current sources on a fixed gate, so the S6 and S3 gates slew at about 50 to 100 V/us and each switch follows as a source follower.
+     - The safe-operating-area check (lulad.soa) takes each source by potential. M6d and M3u are short switches in series with long-channel current sources on a fixed gate (M3u's switch on the rail side), so the S6 and S3 gates slew at about 50 to 100 V/us and each switch follows as a source follower.
      - drive.vgs_max_v at every corner; tests/test_soa.py holds reversed-conduction cases for S6 and S3.
-     - see README
+     - met
    * - 2
      - A 3.9 RC budget ignores the saturated start of S3 on 6-to-3 at ss and -40 C.
      - blocks step_settle
      - Each switch was sized from its own large-signal step at ss and -40 C with the slew-limited gate in the step (S9 and S0 10 um, S6 and S3 16 um, L = 0.5 um).
      - drive.settle_ns at every corner, each step's settle printed in the bench log.
-     - see README
+     - met
    * - 3
      - vbias slews too slowly after power-up at ss and -40 C when the clamp lets go high and ic is under 1 uA.
      - blocks the vbias settle rows
      - The clamp is in its own n-well tied to vbias with its gate on a tap below A, ic is 2 uA, and the converter starts within 5 us.
      - rails_first and vdd_first vbias9_settle_us and vbias6_settle_us; startup.start_us.
-     - see README
+     - met
    * - 4
      - One code cannot trim both generators if their sinks differ by channel-length modulation and mismatch.
      - blocks trim_bias6
      - ia and ib are cascoded to equal drain voltages in both generators, ib is ia/16, and the sink pairs are sized for a small sigma of ia6/ia9.
      - trim.bias6_v at every corner and on 30 dies, with the untrimmed spread printed.
-     - see README
+     - met
    * - 5
      - A legal trim code overstresses the oxide with a +/-10% range.
      - degrades SOA margin
      - The range is -7.0% to +6.5% around code 16 in steps of 0.43%.
      - trim.code31_bias9_v at every corner and die; the datasheet gives the code range.
-     - printed
+     - 4.88 V at worst
    * - 6
      - A host in another clock domain can sample 3-to-6 or 6-to-3 between its two bits and run a phantom level.
      - blocks step_settle for such a host
@@ -54,40 +54,40 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - blocks function after a reset
      - Reset clears the on-drivers at once and off6 and off3 engage at the next edge. No level is held after reset. An illegal output pattern forces the reset state at the next edge. rst_n must be low while VDD rises.
      - tests/test_seq.py (reset at every level then command 0, all illegal patterns); rails_first (rst_n released with VDD) and vdd_first (released late).
-     - see README
+     - met
    * - 8
      - CI time of the whole-circuit benches and of a trim search on the clocked top.
      - degrades CI budget
      - drive starts with the supplies up under reset, trim runs on the bias blocks only with the codes stepped by alter, and the power-up benches start the host clock when VDD is up (rails_first) or 1 us before rst_n is released (vdd_first).
      - Run times in the README.
-     - see README
+     - met
    * - 9
      - A one-NMOS (seven-device) shifter in the 6 V domain at ss and -40 C sits below threshold and leaks into vbias6 through clamp wells on hv.
      - blocks quiescent and step_settle
      - lulad_fshift is the eight-device form with each clamp in its own n-well tied to its source.
      - shifter.delay_ns in both domains; drive.quiescent_uw.
-     - see README
+     - met
    * - R2.1
      - With the rails up and VDD absent, nothing holds vbias, so leakage can pull G down and rail - vbias past 5.5 V.
      - blocks SOA with VDD absent
      - An NMOS diode from A to G (gate and drain at A) holds G within a threshold of A.
      - vdd_absent (rails ramp, VDD at 0 V, 5 s of hold) at every corner: project rows vdd_absent_vgs, _vds, _vgd and _rail_current.
-     - see README
+     - met
    * - R2.2
      - With VDD absent the shifters have no defined output, so a switch can turn on uncommanded and S6 can conduct from v6 to ground.
      - blocks SOA and load safety with VDD absent
      - lulad_shift3 has a long PMOS to its latch gated by VDD, so its output is 0 without VDD. The floating shifters' latches are skewed to leave out at hv. Weak pulls hold S6's gate at v9 and S3's gate at 0. The latches keep their state if VDD falls while a level is held, so the datasheet requires rst_n low before VDD falls.
      - vdd_absent: every switch gate off after the rail ramp and through 5 s of hold; vdd_absent_rail_current.
-     - see README
+     - met
    * - R2.3
      - alterparam takes effect only after a reset, which draws new mismatch, so a trim search reads codes on different dies.
      - blocks the trim mismatch rows' meaning
      - The trim pins are sources stepped with alter, and the temperature changes without a reset. Each trim run reads code 16 again at the end and fails unless it repeats exactly.
      - trim (lulad/trim.py), tests/test_trim.py.
-     - fixed
+     - met
    * - R2.4
      - Synchronising the binary level bits one by one can command 11 or 00 for one clock on 3-to-6 and run a wrong sequence.
      - blocks step_settle for such a host
      - level[1:0] is Gray coded (00, 01, 11, 10 for 0, 3, 6, 9 V), so each 3 V step changes one bit. Larger jumps need both bits moved together by a handshake, as the datasheet says.
      - tests/test_seq.py; drive commands the Gray codes.
-     - fixed
+     - met
