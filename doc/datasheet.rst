@@ -66,7 +66,7 @@ Power-up, reset and trim
 
 rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released. The rails and VDD may come up in either order.
 
-Both biases are set by one 5-bit code from a resistor ratio. The code covers -7.0% to +6.5% around code 16 in steps of about 0.43% (19 mV on 4.5 V). The production trim reads v9 - vbias9 at 27 C and chooses the code closest to 4.5 V. Every code is safe for the oxide: on the 30 simulated dies code 31 gives at most 4.88 V between v9 and vbias9.
+Both biases are set by one 5-bit code from a resistor ratio. The code covers -7.0% to +6.5% around code 16 in steps of about 0.43% (19 mV on 4.5 V). The production trim reads v9 - vbias9 at 27 C and chooses the code closest to 4.5 V. Every code is safe for the oxide: on the 30 simulated dies at the typical corner code 31 gives at most 4.88 V between v9 and vbias9.
 
 Performance
 -----------
