@@ -70,7 +70,7 @@ def drive(folder):
 def power_up(folder):
     vectors = raw.read(folder / "power_up.raw")
     time = vectors["time"]
-    ramp_end = max(supply_up(time, raw.voltage(vectors, source[1:])) for source in SUPPLIES)
+    ramp_end = supplies_up(vectors, SUPPLIES)
     lines = [f"supplies up at {ramp_end * 1e6:.3f} us"]
     for name in ("vbias9", "vbias6"):
         settle = measure.settle_after(time, raw.voltage(vectors, name), ramp_end)
@@ -83,13 +83,13 @@ def power_up(folder):
 def vdd_absent(folder):
     vectors = raw.read(folder / "vdd_absent.raw")
     time = vectors["time"]
-    rails = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES[1:]]
-    drawn = sum(measure.mean_power(time, [(np.ones_like(time), amps)], time[0], time[-1]) for _, amps in rails)
+    amps = sum(raw.current(vectors, source) for source in SUPPLIES[1:])
+    drawn = measure.mean_power(time, [(np.ones_like(time), amps)], time[0], time[-1])
     lines = [f"vbias9 {raw.voltage(vectors, 'vbias9')[-1]:.4f} V, vbias6 {raw.voltage(vectors, 'vbias6')[-1]:.4f} V"]
     lines.append(f"out_v = {float(np.max(np.abs(raw.voltage(vectors, 'piezo')))):.6g}")
     lines.append(f"rail_current_ua = {drawn * 1e6:.6g}")
     # The ramp itself is judged in rails_first, whose VDD is 0 V for its first 10 us, at a finer step.
-    hold = max(supply_up(time, raw.voltage(vectors, source[1:])) for source in SUPPLIES[1:]) + 10e-6
+    hold = supplies_up(vectors, SUPPLIES[1:]) + 10e-6
     held = time >= hold
     drives = {name: drive[held] for name, drive in switch_drives(vectors).items()}
     for name, drive in drives.items():
@@ -119,6 +119,11 @@ def supply_up(time, volts, share=0.999):
         raise ValueError("a supply ends at or below 0 V")
     reached = np.flatnonzero(volts >= share * final)
     return float(time[reached[0]])
+
+
+def supplies_up(vectors, sources):
+    """The end of the later ramp of these supply sources."""
+    return max(supply_up(vectors["time"], raw.voltage(vectors, source[1:])) for source in sources)
 
 
 def main(argv):
