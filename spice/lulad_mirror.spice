@@ -75,8 +75,4 @@ XHB9 vss vdd b9 b9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XHA6 vss vdd a6 a6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHB6 vss vdd b6 b6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire-load estimates
-CWPG pg vss 20f
-CWNB nbias vss 15f
-CWNC ncas vss 10f
 .ends lulad_mirror
