@@ -16,9 +16,16 @@ XL6B l6a v6 l6b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 XL6C l6b v6 l6c vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL6D l6c v6 vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* the limiter's inner nodes tied to vbias6 while s6 is not commanded on
+XH6M m6d p6d vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH6A l6a p6d vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH6B l6b p6d vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH6C l6c p6d vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * s3 gate, slew-limited on and hard off
 XM3U m3u p3u v6 v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch on the rail side, so its gate never sees more than v6 - vbias6
 XL3 g3 vbias6 m3u v6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ saturated long channel at a fixed gate sets the slew
+XH3 m3u p3u vbias6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds m3u at vbias6 with m3u off, so xl3 sees no gate drive
 XM3D g3 p3d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak pulls hold s6 and s3 off while both their drivers are off
