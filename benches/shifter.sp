@@ -2,6 +2,9 @@ shifter: floating shifters in the 9 V and 6 V domains into the output stage
 .include ../spice/lulad_fshift.spice
 .include ../spice/lulad_shift3.spice
 .include ../spice/lulad_outstage.spice
+.include ../spice/lulad_vtoi.spice
+.include ../spice/lulad_mirror.spice
+.include ../spice/lulad_railgen.spice
 
 * step start and spacing, 0-3-6-9-6-3-0
 .param t0=1.5u tstep=1.5u tedge=100n
@@ -12,9 +15,18 @@ vv3 v3 0 {v3}
 vv6 v6 0 {v6}
 vv9 v9 0 {v9}
 
-* vbias from stiff sources 4.5 V under each rail, not yet from the rail generators
-vvbias9 vbias9 0 {v9 - 4.5}
-vvbias6 vbias6 0 {v6 - 4.5}
+* bias chain at code 16, settled by the operating point
+vvref vref_source 0 {vref}
+rref vref_source vref 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 vdd 1k
+xvtoi vdd 0 vref pg fb itail lulad_vtoi
+xmirror vdd 0 pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c lulad_mirror
+xrail9 v9 0 i9a i9b i9c vbias9 lulad_railgen
+xrail6 v6 0 i6a i6b i6c vbias6 lulad_railgen
 
 * sequencer outputs, break-before-make as lulad_seq orders them
 * each source drives a sequencer-type buffer through 1 kohm with 1 ns edges
@@ -80,27 +92,39 @@ xout v9 v6 v3 0 vbias6 g9 p6u p6d p3u p3d g0 out lulad_outstage
 rload out piezo 33
 cpiezo piezo 0 68p
 
-* each edge, input at vdd/2 to output midway between rail and vbias
-.meas tran g9_fall_s trig v(en9) val={vdd/2} rise=1 targ v(g9) val={v9 - 2.25} fall=1
-.meas tran g9_rise_s trig v(en9) val={vdd/2} fall=1 targ v(g9) val={v9 - 2.25} rise=1
-.meas tran p6u_fall_s trig v(off6) val={vdd/2} rise=1 targ v(p6u) val={v9 - 2.25} fall=1
-.meas tran p6u_rise_s trig v(off6) val={vdd/2} fall=1 targ v(p6u) val={v9 - 2.25} rise=1
-.meas tran p6d_fall_s trig v(on6) val={vdd/2} rise=1 targ v(p6d) val={v6 - 2.25} fall=1
-.meas tran p6d_rise_s trig v(on6) val={vdd/2} fall=1 targ v(p6d) val={v6 - 2.25} rise=1
-.meas tran p3u_fall_s trig v(on3) val={vdd/2} rise=1 targ v(p3u) val={v6 - 2.25} fall=1
-.meas tran p3u_rise_s trig v(on3) val={vdd/2} fall=1 targ v(p3u) val={v6 - 2.25} rise=1
-
-.meas tran g9_fall_ns param='g9_fall_s*1e9'
-.meas tran g9_rise_ns param='g9_rise_s*1e9'
-.meas tran p6u_fall_ns param='p6u_fall_s*1e9'
-.meas tran p6u_rise_ns param='p6u_rise_s*1e9'
-.meas tran p6d_fall_ns param='p6d_fall_s*1e9'
-.meas tran p6d_rise_ns param='p6d_rise_s*1e9'
-.meas tran p3u_fall_ns param='p3u_fall_s*1e9'
-.meas tran p3u_rise_ns param='p3u_rise_s*1e9'
-.meas tran delay_ns param='max(max(max(g9_fall_ns, g9_rise_ns), max(p6u_fall_ns, p6u_rise_ns)), max(max(p6d_fall_ns, p6d_rise_ns), max(p3u_fall_ns, p3u_rise_ns)))'
-
-.save v(en9) v(off6) v(on6) v(on3) v(g9) v(p6u) v(p6d) v(p3u) v(piezo)
+.save v(vdd) v(en9) v(off6) v(on6) v(on3) v(g9) v(p6u) v(p6d) v(p3u) v(piezo) v(fb) v(vref) v(v9) v(vbias9) v(v6) v(vbias6)
 .tran 0.5n {t0 + 6*tstep}
+
+.control
+set num_threads=1
+run
+
+* the operating point can also be the converter's zero-current state, so the first edge must find the chain on
+meas tran fb_first find v(fb) at=1.4u
+meas tran vref_first find v(vref) at=1.4u
+if abs(fb_first/vref_first - 1) gt 0.01
+  echo "error: the converter is off its on state at the first edge"
+  quit 1
+end
+let bias9 = v(v9) - v(vbias9)
+let bias6 = v(v6) - v(vbias6)
+meas tran bias9_first find bias9 at=1.4u
+meas tran bias6_first find bias6 at=1.4u
+
+* each edge, input at vdd/2 to output midway between rail and vbias
+let vhalf = v(vdd)[0]/2
+let mid9 = v(v9)[0] - 2.25
+let mid6 = v(v6)[0] - 2.25
+meas tran g9_fall trig v(en9) val=$&vhalf rise=1 targ v(g9) val=$&mid9 fall=1
+meas tran g9_rise trig v(en9) val=$&vhalf fall=1 targ v(g9) val=$&mid9 rise=1
+meas tran p6u_fall trig v(off6) val=$&vhalf rise=1 targ v(p6u) val=$&mid9 fall=1
+meas tran p6u_rise trig v(off6) val=$&vhalf fall=1 targ v(p6u) val=$&mid9 rise=1
+meas tran p6d_fall trig v(on6) val=$&vhalf rise=1 targ v(p6d) val=$&mid6 fall=1
+meas tran p6d_rise trig v(on6) val=$&vhalf fall=1 targ v(p6d) val=$&mid6 rise=1
+meas tran p3u_fall trig v(on3) val=$&vhalf rise=1 targ v(p3u) val=$&mid6 fall=1
+meas tran p3u_rise trig v(on3) val=$&vhalf fall=1 targ v(p3u) val=$&mid6 rise=1
+let delay_ns = 1e9*max(max(max(g9_fall, g9_rise), max(p6u_fall, p6u_rise)), max(max(p6d_fall, p6d_rise), max(p3u_fall, p3u_rise)))
+print delay_ns
+.endc
 
 .end
