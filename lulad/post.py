@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the raw file and netlist of one run.
 
-python3 -m lulad.post drive | power_up | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+python3 -m lulad.post drive | power_up | vdd_fast | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
 import os
@@ -80,6 +80,16 @@ def power_up(folder):
     return lines + soa_lines(folder, vectors)
 
 
+def vdd_fast(folder):
+    vectors = raw.read(folder / "vdd_fast.raw")
+    lines = []
+    for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
+        across = raw.voltage(vectors, rail) - raw.voltage(vectors, bias)
+        index = int(np.argmax(across))
+        lines.append(f"{rail} - {bias} peaks at {across[index]:.4f} V at {vectors['time'][index] * 1e6:.3f} us")
+    return lines + soa_lines(folder, vectors)
+
+
 def vdd_absent(folder):
     vectors = raw.read(folder / "vdd_absent.raw")
     time = vectors["time"]
@@ -127,7 +137,7 @@ def supplies_up(vectors, sources):
 
 
 def main(argv):
-    benches = {"drive": drive, "power_up": power_up, "vdd_absent": vdd_absent}
+    benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "vdd_absent": vdd_absent}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
