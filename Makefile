@@ -1,20 +1,32 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS = $(sort $(wildcard spice/*.spice)) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent)
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
+DRAWN = lulad_vtoi lulad_mirror lulad_fshift
+GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: all deps build seq test drive clean
+.PHONY: all deps build seq gds pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
 
 all: build
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: seq $(SAVES)
+build: seq gds $(SAVES)
 
 seq: build/seq/lulad_seq.spice
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $< $@
+
+# the layout pictures in doc/ are made by this target
+pictures: $(GDS)
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 build/seq/lulad_seq.spice: rtl/lulad_seq.sv rtl/synth.sh
 	bash rtl/synth.sh build/seq
@@ -31,6 +43,21 @@ test: deps build
 drive: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80
 	$(PYTHON) -m lulad.plot $(RUN)/drive.raw build/drive_tt.png
+
+# long runs outside CI, each recorded in doc/
+crossings: deps build
+	$(PYTHON) -m lulad.crossings 6
+
+reltol: deps build
+	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80 -D reltol=1e-5 --out build/reltol
+
+mismatch-trim: deps build
+	$(SIGNOFF) sim signoff/lulad.toml trim --corner tt_27C_1v80 --samples 200 --out build/mismatch/trim
+	$(PYTHON) -m lulad.mismatch trim build/mismatch/trim
+
+mismatch-vdd-absent: deps build
+	$(SIGNOFF) sim benches/mismatch/lulad_mismatch.toml vdd_absent --corner tt_27C_1v80 --samples 30 --out build/mismatch/vdd_absent
+	$(PYTHON) -m lulad.mismatch vdd_absent build/mismatch/vdd_absent
 
 clean:
 	rm -rf build
