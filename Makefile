@@ -2,20 +2,24 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS = $(sort $(wildcard spice/*.spice)) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast)
-RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 DRAWN = lulad_vtoi lulad_mirror lulad_fshift
 GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
+MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
+CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast)
+RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 
-.PHONY: all deps build seq gds pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
+.PHONY: all deps build seq gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
+
+# keep the layouts and extractions that the sign-off reads
+.SECONDARY:
 
 all: build
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: seq gds $(SAVES)
+build: seq netlists $(SAVES)
 
 seq: build/seq/lulad_seq.spice
 
@@ -23,6 +27,15 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) $< $@
+
+# the drawn blocks are simulated from their extraction with parallel fingers merged
+netlists: $(MERGED)
+
+build/extracted/%.spice: build/gds/%.gds spice/%.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $*
+
+build/merged/%.spice: build/extracted/%.spice lulad/merge.py
+	$(PYTHON) -m lulad.merge $< $@
 
 # the layout pictures in doc/ are made by this target
 pictures: $(GDS)
@@ -32,7 +45,7 @@ build/seq/lulad_seq.spice: rtl/lulad_seq.sv rtl/synth.sh
 	bash rtl/synth.sh build/seq
 
 # every MOS terminal of a whole-circuit bench, for the safe-operating-area check
-build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) lulad/netlist.py
+build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) $(MERGED) lulad/netlist.py
 	$(PYTHON) -m lulad.netlist $@ $< $(CELLS)
 
 test: deps build

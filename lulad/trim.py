@@ -17,7 +17,9 @@ NOMINAL_CODE = 16
 HIGHEST_CODE = 31
 SEARCH_TEMP = 27.0
 ON_STATE_TOLERANCE = 0.01
-TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "trim" / "search.sp"
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "trim" / "search.sp"
+GENERATOR = ROOT / "spice" / "lulad_railgen.spice"
 
 READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 # a failed gmin stepping is not an error while a later method converges, but the
@@ -79,9 +81,18 @@ def control_script(vdd, temperatures):
     return "\n".join(lines)
 
 
+def generator_include(netlist):
+    """The rail generator's schematic where the configuration does not list it among the blocks it hands over."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(r"^\s*\.subckt\s+lulad_railgen\b", text, re.IGNORECASE | re.MULTILINE):
+        return ""
+    return f'.include "{GENERATOR}"'
+
+
 def write_deck(path, header, netlist, vdd, temperatures, template=TEMPLATE):
     text = Path(template).read_text()
-    text = text.format(header=header, netlist=netlist, control=control_script(vdd, temperatures))
+    text = text.format(header=header, netlist=netlist, generator=generator_include(netlist),
+                       control=control_script(vdd, temperatures))
     Path(path).write_text(text)
 
 

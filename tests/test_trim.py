@@ -154,3 +154,23 @@ def test_missing_environment_exits_nonzero(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() != 0
+
+
+# the rail generator's schematic where the netlist lacks it
+
+def test_deck_takes_the_generator_schematic_only_when_missing(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    alone = tmp_path / "alone.spice"
+    alone.write_text(".subckt lulad_vtoi vdd vss vref pg fb itail\n.ends\n")
+    whole = tmp_path / "whole.spice"
+    whole.write_text(alone.read_text() + ".SUBCKT lulad_railgen rail vss ia ib ic vbias\n.ends\n")
+    for netlist, expected in ((alone, 1), (whole, 0)):
+        deck = tmp_path / f"{netlist.stem}.sp"
+        trim.write_deck(deck, header, netlist, 1.8, [27.0])
+        assert deck.read_text().count(str(trim.GENERATOR)) == expected
+
+
+def test_deck_needs_its_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        trim.write_deck(tmp_path / "trim.sp", tmp_path / "header.spice", tmp_path / "absent.spice", 1.8, [27.0])

@@ -1,6 +1,7 @@
 lulad trim search on one die
 .include "{header}"
 .include "{netlist}"
+{generator}
 
 VDD vdd 0 {{vdd}}
 V9 v9 0 {{v9}}
