@@ -24,6 +24,18 @@ Channel length beyond the model bins
 Power-up overshoot of rail - vbias
    In scratch transients of the bias chain, rail - vbias reached 5.89 V (rails and VDD together, ss), 5.72 V (rails first) and 5.55 V (VDD first). Two causes were found. While the converter starts, ia runs about 50% high for about 2 us, so A dips to rail - 6.0 V at ss. When the rails ramp with the sinks already on, ib cannot slew G fast enough and the string's capacitance to the substrate holds A back. Fix: ib is ia/16, a 1.4 pF MIM capacitor on the cascode gate line (ncas) holds the ia and ib cascodes off for a few us after the converter starts, and the R2 string sits over an n-well tied to its rail, so its parasitic capacitance carries A with a rail ramp. The scratch peak fell to 5.13 V at worst (VDD first, ff). The capacitor acts as a delay, so a VDD ramp faster than about 3 us still overshoots (5.74 V at tt for 1 us, in scratch).
 
+Overshoot of rail - vbias on a fast VDD ramp (open)
+   With the rails up and VDD ramped in 1 us (rails +5%, VDD 1.62 V), rail - vbias9 reached 6.04 V at tt and 27 C in a scratch transient of the bias chain, and the vdd_fast bench gave 5.72 V of |Vgs| on xshift9.xcl2 at tt_27C_1v80 (schematic). The converter waits about 4 us for the nbias line, and with it the OTA tail, to charge while the start-up branch holds fb near 0.7 V. It then slews fb to vref, and while it slews the master carries the Miller capacitor's current on top of the R1 current. Every copy of pg follows, so ia, ib, ic and the tail run up to about 50% high. The capacitor on the cascode gate line only delays the sinks, so a fast ramp outruns it. Three attempts are recorded below. The first two do not hold and the third is not built yet, so the vdd_fast rows stay in signoff/pending.
+
+Attempt 1 against the fast-ramp overshoot: smaller tail and Miller capacitor
+   The Miller current during slewing is at most the OTA tail, so the tail was cut to one or two sink units. With Cc kept at 5 pF the scratch peak fell to 4.97 V, but fb slewed at tail/Cc and the converter took 22 us to start (converter_start allows 10 us). With Cc cut to 1.25 to 2.45 pF to keep the start fast, fb overshot by 8 to 11% and the peak stayed between 5.1 and 5.3 V. Rejected.
+
+Attempt 2 against the fast-ramp overshoot: soft start on the reference
+   An RC of about 3.2 us (1 Mohm of res_high_po, 3.2 pF of MIM) between vref and the OTA, discharged while VDD is absent, so that the copies approach their final current from below when tau is at least Cc R1. Scratch runs at tt, ss and ff at 27 C gave 4.6 V peaks. The review of the change, run before it was built, found it fails at ff, 105 C, VDD 1.62 V with res and cap low (5.60 V at code 16, 5.86 V at code 31), because the ramp is used up while the tail line charges, and that the converter_start row cannot hold at the same time (11.2 us at tt_27C_1v80, 15.6 us at ss_n40C_1v62 in the startup bench with the cell added). Not built.
+
+Attempt 3 against the fast-ramp overshoot: sinks held off until the converter regulates (proposed, not built)
+   A new cell would hold the generator cascodes off (XSC's gate and an NMOS on ncas) unless VDD is above an undervoltage lockout set by a resistor ratio against vref (release at 1.53 to 1.55 V, drop at 1.49 to 1.51 V) and a copy of the OTA's M1 current exceeds a quarter of its tail share, so that fb has reached vref and the Miller slew is over. It needs new ports on the drawn converter (d1, su) and mirror (hold, nbias), and the cascode gate capacitor goes. In scratch transients of the bias chain with signoff's headers it bounded rail - vbias9 at 5.06 V at worst (code 31, ss with res and cap low, 105 C) over 1 us ramps at every corner tried, vref present before VDD with 10 us to 1 ms ramps (8.65 V without it) and brown-outs, and kept the converter start (3.40 us at ss_n40C_1v62) and loop margins (70.5 deg at ff_105C_1v98). rails_first's bench would need a longer run, because vbias6 then settles 30 us into it. It changes the architecture and two drawn blocks, so it waits for its own review before it is built.
+
 Rejected power-up fixes
    An RC filter between nbias and the sink gates starved the OTA tail while it charged, so the converter hung at fb of about 1.0 V and vbias settled 15 to 27 us late. A capacitor from pg to VDD raised the overshoot to 6.0 V. A capacitor from G to the rail loaded A through the replica and stretched the vbias6 settle to 9.8 us.
 
@@ -46,7 +58,10 @@ Hard-switched M6d
    M6d as two L = 20 um devices switched at their own gate slewed S6's gate at about 150 V/us, and at turn-off their channel charge pulled the gate 1.2 V below vbias6 (|Vgs| of S6 5.66 V at tt). Their middle node also reached -15 V. Fix: a short switch in series with long-channel devices on a fixed gate, for both M6d and M3u.
 
 Floating nodes of the M6d current source
-   rails_first at ff_105C_1v98 gave |Vgs| of 5.71 V on M6d. The nodes between the long-channel devices carried only their 0.12 um^2 junctions and jumped above v9 for about 60 ns while vbias6 slid down. Fix: a 5 fF wire-load estimate on each node, which the drawn stack of 20 um devices will exceed.
+   rails_first at ff_105C_1v98 gave |Vgs| of 5.71 V on M6d. The nodes between the long-channel devices carried only their 0.12 um^2 junctions and jumped above v9 for about 60 ns while vbias6 slid down. A 5 fF wire-load estimate on each node hid it, so the stress figure rested on the estimate. Fix: small NMOS devices gated by p6d tie m6d and the three inner nodes of the stack to vbias6 whenever S6 is not commanded on.
+
+Floating node m3u
+   While M3U was off, m3u sat between two off PMOS devices, held only by its 5 fF estimate, and when vbias6 rode up with v6 on a rail ramp XL3 saw 5.26 V from gate to source (rails_first, ff_105C_1v98). Fix: an NMOS gated by p3u holds m3u at vbias6 while M3U is off, so XL3 has no gate drive then.
 
 lulad_shift3 without VDD
    The 3 V shifter kept its last output after VDD fell. Fix: a long PMOS from v3 to its latch node, gated by VDD, drives the output to 0 without VDD.
@@ -68,3 +83,21 @@ Flip-flops missing their input at the default tolerance
 
 Body-resistance nodes in the saved vectors
    A plain "save all" also stores three internal body nodes of every BSIM4 device, about four times the vectors that the safe-operating-area check needs. Fix: the build writes one .save card for each MOS terminal of each whole-circuit bench (python3 -m lulad.netlist).
+
+Layout of the core
+------------------
+
+Head resistance of the segmented R1
+   R1 drawn as 24 segments of 53 um matched its schematic in LVS but simulated 1.9% high, because the kit's model adds about 525 ohm of contact head to every segment, and the typical die then trimmed to code 20. Fix: the schematic writes R1 as the same 24 segments, 52 um each (300.2 kohm a half against 300.1 kohm before), and the layout draws them so.
+
+Contacts that missed their wires
+   In the converter, met1 extensions started a fixed distance from the diffusion edge and missed the shorter li stripe of a centred contact column, the vdd rail began just past the tap ring's met1, and the PMOS gate bus stopped short of the outermost diode-connected drain. In the shifter, the vdd strap started above the tap metal and the vss rail was sized to the narrower well, leaving an XPD2 source open. Each was an open in the first LVS. Fix: wires start on the metal they join and buses run one stripe past the outer device.
+
+Spacing met in the first DRC runs
+   met1 enclosed the end mcon of a column by 0.03 um where 0.06 um is needed (m1.5), a gate contact sat 0.19 um from a p-tap where P+ diffusion needs 0.235 um (Magic only), mcon arrays on a 0.36 um pitch outgrew li drawn for licons on a 0.34 um pitch (ct.4), inverter and switch pitches in the mirror drifted into a met1 spacing error, and two n-well rectangles overlapping by 10 nm left a sliver. Each was mended in its script.
+
+Dummies that LVS keeps
+   signoff's LVS drops a dummy only when its gate, source and drain are on one net. A half unit of the mirror with its dummy gate on vdd would have been an extra device, so those dummy gates are tied to their own drain.
+
+Body ties of the isolated cascodes
+   Magic joins a p-well pocket to its body tap only within about 1.1 um of the device. The cascodes' p-taps sit 0.5 um from their diffusion, so each body extracts on its own source.

@@ -6,6 +6,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "met3": (70, 20), "via2": (69, 44), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
 LABEL = {"met1": ((68, 5), (68, 16)), "met2": ((69, 5), (69, 16))}
@@ -243,6 +244,27 @@ for x in (up_r, outb_tap, cl2_s):
 rect("met2", up_r - 0.16, OUT_Y - 0.13, cl2_s + 0.16, OUT_Y + 0.13)
 vb_track = rect("met2", cl1_s - 0.16, GATE_Y - 0.13, cl2_gate + 0.16, GATE_Y + 0.13)
 rect("met2", ip_d - 0.16, INB_Y - 0.13, pd2_d + 0.16, INB_Y + 0.13)
+
+# power-up capacitor, out over hv
+# With vdd absent the latch resolves from where the rail ramp leaves out, so out must follow hv.
+CAP = (10.0, 0.7, 15.0, 5.7)
+rect("capm", *CAP)
+rect("met3", CAP[0] - 0.14, CAP[1] - 0.14, CAP[2] + 0.14, CAP[3] + 0.14)
+rect("met4", CAP[0] + 0.1, CAP[1] + 0.1, CAP[2] - 0.1, CAP[3] - 0.1)
+for i in range(5):
+    for j in range(5):
+        x, y = CAP[0] + 0.4 + i * 1.0, CAP[1] + 0.4 + j * 1.0
+        rect("via3", x, y, x + 0.2, y + 0.2)
+hv_drop = 10.3
+rect("via1", hv_drop - 0.075, 6.7, hv_drop + 0.075, 6.85)
+rect("met2", hv_drop - 0.185, 6.61, hv_drop + 0.185, 6.98)
+rect("via2", hv_drop - 0.1, 6.675, hv_drop + 0.1, 6.875)
+rect("met3", CAP[0] - 0.14, CAP[3], hv_drop + 0.2, 6.98)
+rect("met3", 5.2, 4.7, 6.8, 5.3)
+rect("met2", 5.315, 4.815, 5.685, 5.185)
+rect("via2", 5.4, 4.9, 5.6, 5.1)
+rect("via3", 6.4, 4.9, 6.6, 5.1)
+rect("met4", 6.2, 4.7, CAP[0] + 0.5, 5.3)
 
 # substrate tap
 right_edge = max(outb_well[2], pd2_s2 + SD / 2 + 0.2)

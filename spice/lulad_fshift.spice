@@ -22,4 +22,8 @@ XDN2 outb out vb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * With vdd absent the latch supply grows only as leakage lowers vb, and the off leakage of XPD1 and XCL1 would then pull out to vb and turn the switch on. This off device leaks more towards hv.
 XLK out hv hv hv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* power-up state without vdd
+* The latch resolves from where the rail ramp leaves out, and the switch gate wiring holds out towards ground, so this ties it to hv.
+XCO out hv sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff, three times the top-level gate wire
+
 .ends lulad_fshift
