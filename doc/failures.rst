@@ -66,6 +66,9 @@ Floating node m3u
 lulad_shift3 without VDD
    The 3 V shifter kept its last output after VDD fell. Fix: a long PMOS from v3 to its latch node, gated by VDD, drives the output to 0 without VDD.
 
+Floating latches after the wire-load estimates went
+   Once the drawn shifter replaced its schematic, vdd_absent found S9 on at every corner (3.18 V of gate drive at tt_27C_1v80, 3.48 V at ss_n40C_1v62) and S3 on at ss. The same happened with the shifter's schematic once its wire-load estimates were removed, so the latch's power-up state had rested on a 3 fF estimate on outb. Through the rail ramp the switch gate wiring holds out towards ground while vb stays near hv, and the latch then resolves from there as leakage pulls vb down. Doubling the leakage skew device mended ff only. Fix: a 50 fF MIM capacitor from out to hv inside lulad_fshift carries out up with the ramp. Scratch runs gave at most 0.004 V of gate drive at the three corners, and the shifter delay at ss_n40C_1v62 rose from 3.3 to 5.8 ns.
+
 VDD removed with a level held
    In scratch runs at tt the floating latches kept their state when VDD fell with a level held, so S9, S6 or S3 stayed on (never two together). A latch in the hv to vb domain has no VDD information and no weak pull can overturn it without static current. The datasheet requires rst_n low before VDD falls.
 

@@ -4,6 +4,7 @@ python3 -m lulad.crossings [JOBS]: runs every bench at every crossing with signo
 a run, and writes the figures to doc/corners.rst. Outside CI; the table records what the run gave, misses too.
 """
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -35,7 +36,7 @@ def table_rows(text):
     """[(about, limit, worst, unit, status)] from the table.md that signoff sim leaves."""
     rows = []
     for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
             continue
         about, limit, worst, unit, _, _, _, status = cells
@@ -44,14 +45,20 @@ def table_rows(text):
 
 
 def simulate(bench, corner):
-    out = OUT / f"{bench}.{corner}"
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-                           "--out", str(out)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                           "--out", str(OUT / f"{bench}.{corner}")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
     (OUT / f"{bench}.{corner}.log").write_text(done.stdout)
-    table = out / "spec" / "table.md"
+    return collect(bench, corner)
+
+
+def collect(bench, corner):
+    """The rows of one run from its table, or one failed row that quotes the run's log."""
+    table = OUT / f"{bench}.{corner}" / "spec" / "table.md"
     rows = table_rows(table.read_text()) if table.is_file() else []
     if not rows:
-        last = done.stdout.strip().splitlines()[-1:] or ["no output"]
+        log = OUT / f"{bench}.{corner}.log"
+        last = (log.read_text().strip().splitlines()[-1:] if log.is_file() else []) or ["no output"]
         rows = [("(no figure)", "", "", "", f"failed: {last[0]}")]
     return bench, corner, rows
 
@@ -85,10 +92,13 @@ def write_report(results, path=REPORT):
 
 
 def main(argv):
-    jobs = int(argv[0]) if argv else 6
+    """python3 -m lulad.crossings [JOBS | report]: report tables the runs already in build/crossings again."""
     OUT.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda item: simulate(*item), runs()))
+    if argv[:1] == ["report"]:
+        results = [collect(*item) for item in runs()]
+    else:
+        with ThreadPoolExecutor(int(argv[0]) if argv else 6) as pool:
+            results = list(pool.map(lambda item: simulate(*item), runs()))
     write_report(results)
     missed = [(bench, corner) for bench, corner, rows in results for *_, status in rows if not status.startswith("met")]
     print(f"{len(results)} runs, {len(missed)} rows not met: {missed}")
