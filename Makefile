@@ -1,5 +1,5 @@
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 SIGNOFF ?= signoff
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DRAWN = lulad_vtoi lulad_mirror lulad_fshift
