@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. The state column gives the result of the sign-off run recorded in the README, on the schematic netlists (no layout is extracted yet).
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5), and the fix proposed for C1 was itself reviewed before it was built (R3). The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - degrades SOA margin
      - The range is -7.0% to +6.5% around code 16 in steps of 0.43%.
      - trim.code31_bias9_v at every corner and die; the datasheet gives the code range.
-     - 4.88 V at worst
+     - 4.96 V at worst
    * - 6
      - A host in another clock domain can sample 3-to-6 or 6-to-3 between its two bits and run a phantom level.
      - blocks step_settle for such a host
@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R2.2
      - With VDD absent the shifters have no defined output, so a switch can turn on uncommanded and S6 can conduct from v6 to ground.
      - blocks SOA and load safety with VDD absent
-     - lulad_shift3 has a long PMOS to its latch gated by VDD, so its output is 0 without VDD. The floating shifters' latches are skewed to leave out at hv. Weak pulls hold S6's gate at v9 and S3's gate at 0. The latches keep their state if VDD falls while a level is held, so the datasheet requires rst_n low before VDD falls.
+     - lulad_shift3 has a long PMOS to its latch gated by VDD, so its output is 0 without VDD. The floating shifters' latches are skewed to leave out at hv. A 50 fF MIM capacitor from out to hv carries out up with the rail ramp, because with the wire-load estimates gone the skew alone no longer held it (doc/failures.rst). Weak pulls hold S6's gate at v9 and S3's gate at 0. The latches keep their state if VDD falls while a level is held, so the datasheet requires rst_n low before VDD falls.
      - vdd_absent: every switch gate off after the rail ramp and through 5 s of hold; vdd_absent_rail_current.
      - met
    * - R2.3
@@ -91,3 +91,63 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - level[1:0] is Gray coded (00, 01, 11, 10 for 0, 3, 6, 9 V), so each 3 V step changes one bit. Larger jumps need both bits moved together by a handshake, as the datasheet says.
      - tests/test_seq.py; drive commands the Gray codes.
      - met
+   * - C1
+     - With the rails up and VDD ramped in 1 us, the converter slews after its tail line charges, every copy carries the Miller current, and rail - vbias9 reached 6.03 V (ff, 27 C, VDD 1.62 V, rails +5%). The capacitor on the cascode gate line only delays the sinks.
+     - blocks SOA for fast VDD ramps
+     - Open. A smaller tail and Miller capacitor (attempt 1) slowed the start or let fb overshoot. A soft start on the reference (attempt 2) was rejected by its review (R3). Holding the sinks off until VDD is above a lockout and the converter regulates (attempt 3) bounded the scratch peak at 5.06 V and waits for its review. doc/failures.rst records all three.
+     - Project bench vdd_fast (rails up, VDD in 1 us, rst_n after it, then 0-9-0) with rows vdd_fast_vgs, _vds and _vgd at every corner, and the same bench at eight crossings (make crossings).
+     - missed, 5.97 V at tt (pending); 5.56 to 6.14 V at seven crossings
+   * - C2
+     - m3u and the inner nodes of the M6d limiter were held only by 5 fF wire-load estimates while their switch was off, so XL3 saw 5.26 V in rails_first at ff.
+     - degrades SOA margin
+     - NMOS devices gated by p3u and p6d hold m3u and the limiter's inner nodes at vbias6 while S3 and S6 are not commanded on.
+     - rails_first and vdd_absent at every corner and at the crossings.
+     - met, 4.90 V in rails_first; but see C1 for rails_first at one crossing
+   * - C3
+     - The shifter bench fed vbias9 and vbias6 from ideal sources.
+     - shifter_delay not measured as specified
+     - The shifter bench biases both domains from the converter, the mirror and both rail generators at code 16, and fails unless the operating point is the converter's on state at the first edge.
+     - shifter.delay_ns in both configurations, and shifter_delay_mismatch on 30 dies.
+     - met, 6.04 ns (ss), 4.73 ns over 30 dies
+   * - C4
+     - lulad/post.py had no tests of its own.
+     - degrades trust in the whole-circuit figures
+     - Known-answer tests for level decoding, settle and hold error in both orders, quiescent and summed power, the end of the supply ramps in both supply orders, the vbias settle, the vdd_absent hold and switch drives, and garbled or missing input.
+     - tests/test_post.py.
+     - met
+   * - C5
+     - Nothing showed that reltol 1e-4 is converged for the clocked whole circuit.
+     - degrades trust in every clocked figure
+     - The drive bench was run at tt_27C_1v80 with reltol 1e-5 outside CI (make reltol).
+     - The record in the README: settle 516.2 against 516.0 ns, summed power 226.8 uW in both, |Vgs| 4.60 against 4.59 V.
+     - met
+   * - R3.1
+     - The soft start of attempt 2 still let rail - vbias9 reach 5.60 V (code 16) and 5.86 V (code 31) at ff, 105 C, VDD 1.62 V with res and cap low, because its ramp is spent while the tail line charges.
+     - blocks SOA at a crossing
+     - Attempt 2 not built.
+     - The reviewer's scratch runs; vdd_fast at the crossings.
+     - not built
+   * - R3.2
+     - The soft start's tau of at least Cc R1 and the 10 us converter start cannot both hold (11.2 us at tt, 15.6 us at ss in the startup bench with the cell added).
+     - blocks converter_start
+     - Attempt 2 not built.
+     - startup.start_us.
+     - not built, 2.87 us today
+   * - R3.3
+     - A slower settle of vbias would end rails_first within 5 us of its last sample, where lulad.post refuses the figure.
+     - blocks the rails_first settle rows if settle grows
+     - Any fix that slows the settle must lengthen rails_first.
+     - rails_first at ss_n40C_1v62.
+     - no change needed yet
+   * - R3.4
+     - With vref present before VDD and a VDD ramp of 20 us to 1 ms, or a dip below 1.45 V, the OTA loses headroom, the copies run high and rail - vbias9 reached 8.65 V (tt, 27 C, whole circuit, scratch).
+     - blocks SOA with vref before VDD
+     - Open. Attempt 3's lockout answers it in scratch (4.62 V). The datasheet asks for vref derived from VDD or applied after it.
+     - A bench with vref present from time 0 and VDD ramps of 1 us to 1 ms and dips is not built yet.
+     - open (pending)
+   * - R3.5
+     - The scratch figures of attempt 2 were taken without signoff's compatibility mode and with nominal passives at ss and ff.
+     - cosmetic
+     - Later scratch figures (attempt 3) use signoff's headers and mode.
+     - none
+     - noted

@@ -14,61 +14,94 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `make test` on this tree (`signoff run signoff/lulad.toml`, verdict SIGNOFF OPEN), simulated on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree (`make test`, then `signoff run` on signoff/lulad.toml, verdict SIGNOFF OPEN, and on signoff/lulad_core.toml, verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block from its schematic with estimated wire loads. The model is not built. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | function_typical, drive.hold_error_mv | at most 60 mV | 0.013 mV | tt |
 | function, drive.hold_error_mv | at most 60 mV | 0.029 mV | ff |
-| step_settle, drive.settle_ns | at most 1000 ns | 591 ns | ff (3 to 6) |
-| shifter_delay, shifter.delay_ns | at most 25 ns | 3.29 ns | ss |
-| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.68 / 9.50 / 9.51 V | ff |
-| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 5.26 / 9.45 / 9.46 V | ff |
-| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.06 / 9.45 / 9.45 V | ff |
-| trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.480 to 4.528 V | ss, ff |
-| trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.473 to 4.520 V | ss, ff |
-| trim_bias9_mismatch | 4.2 to 4.8 V | 4.490 to 4.513 V | 30 dies |
-| trim_bias6_mismatch | 4.2 to 4.8 V | 4.448 to 4.612 V | 30 dies |
-| vbias9 / vbias6 settle, rails first | at most 20 us | 8.90 / 9.37 us | ss |
-| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.06 / 3.45 us | ss |
-| quiescent, drive.quiescent_uw | at most 120 uW | 78.0 uW | tt (level 3) |
-| drive_power, drive.power_uw | at most 450 uW | 226 uW | tt |
-| converter_phase_margin | at least 45 deg | 71.3 deg | ff |
-| converter_gain_margin | at least 10 dB | 15.5 dB | ss |
-| converter_start, startup.start_us | at most 10 us | 3.16 us | ss |
+| step_settle, drive.settle_ns | at most 1000 ns | 573 ns | ff |
+| shifter_delay, shifter.delay_ns | at most 25 ns | 6.04 ns | ss |
+| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.51 / 9.51 V | ss, ff |
+| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.90 / 9.45 / 9.46 V | tt, ff |
+| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.10 / 9.45 / 9.45 V | ff |
+| trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
+| trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.470 to 4.519 V | ss, ff |
+| trim_bias9_mismatch | 4.2 to 4.8 V | 4.487 to 4.511 V | 30 dies |
+| trim_bias6_mismatch | 4.2 to 4.8 V | 4.371 to 4.562 V | 30 dies |
+| vbias9 / vbias6 settle, rails first | at most 20 us | 3.90 / 4.75 us | ss |
+| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.26 / 3.59 us | ss |
+| quiescent, drive.quiescent_uw | at most 120 uW | 77.9 uW | tt (level 3) |
+| drive_power, drive.power_uw | at most 450 uW | 227 uW | tt |
+| converter_phase_margin | at least 45 deg | 64.2 deg | ff |
+| converter_gain_margin | at least 10 dB | 15.7 dB | ff |
+| converter_start, startup.start_us | at most 10 us | 2.87 us | ss |
 
-The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.411 and 4.580 V (sigma 44 mV) and v6 - vbias6 between 4.411 and 4.613 V (sigma 46 mV). Code 31 gives at most 4.882 V. The production trim found codes 16, 14 and 18 at tt, ss and ff.
+The rows of lulad_core hold each drawn block alone: fshift_delay 6.05 ns (ss), vtoi_phase_margin 64.2 deg (ff) and mirror_trim_bias6_mismatch 4.371 to 4.562 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block. Both planted faults of lulad_core are caught (a Miller capacitor entered as 16 x 16 um fails vtoi_phase_margin, and a trim bit wired to the wrong source fails LVS).
 
-The project adds its own rows for the state with the rails up and VDD absent (bench vdd_absent, rails ramped and held for 5 s of simulated time). Every switch stays off (largest gate drive 0.003 V), the rails deliver at most 0.084 uA, and the largest |Vgs| in the hold is 5.18 V (ff).
+The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.392 and 4.650 V (sigma 60 mV) and v6 - vbias6 between 4.390 and 4.642 V (sigma 66 mV). Code 31 gives at most 4.957 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst).
+
+The project adds rows of its own.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.45 V | ss, ff |
+| vdd_absent_rail_current | at most 20 uA | 0.143 uA | ff |
+| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.004 V | ff |
+| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.73 ns | tt |
+| vdd_fast_vgs (rails up, VDD in 1 us, then 0-9-0) | at most 5.5 V | **5.97 V, missed** | tt (ff 5.85 V, ss 4.69 V) |
+| vdd_fast_vds / vgd | 10.5 / 10.5 V | 9.52 / 9.51 V | ff |
+
+vdd_fast_vgs is missed and stands in signoff/pending. With the rails up and VDD ramped in 1 us, the converter slews fb to vref after its tail line has charged, every copy of its master carries the Miller capacitor's current, and rail - vbias9 overshoots. Two fixes failed and a third is proposed (doc/failures.rst). The same overshoot shows at seven of the eight corner crossings in vdd_fast and in rails_first at ff, 27 C, VDD 1.62 V with the rails at +5% (5.63 V), recorded in [doc/corners.rst](doc/corners.rst). Every other row is met at every crossing.
+
+A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, same circuit) gave 516.2 ns of settle, 226.8 uW, 77.9 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 226.8 uW, 77.9 uW and 4.59 V at the CI's 1e-4.
 
 ![The drive bench at tt_27C_1v80: the piezo voltage through 0-3-6-9-6-3-0 and the level command](doc/drive_tt.png)
 
-The rows of the model, the logic bench, the reset test and the flow are open, as are the three drawn cells and the four planted faults. They are listed in [signoff/pending](signoff/pending), which CI prints.
+The rows of the model, the logic bench, the reset test and the flow are open, as are the model's circuit fault and the logic fault. They are listed in [signoff/pending](signoff/pending), which CI prints, with vdd_fast_vgs, the crossing misses and one open review case (vref present before a slow VDD ramp).
+
+## Drawn blocks
+
+Each block is drawn by a short klayout.db script in layout/ that writes build/gds/CELL.gds (`make gds`). The pictures are made by `make pictures`.
+
+| Block | Size | Matching and high voltage |
+|---|---|---|
+| lulad_vtoi | 93.7 x 72.9 um | input pair ABBAABBA over BAABBAAB, load pair ABBAABBAABBA, R1 as 24 interleaved 52 um segments with a dummy at each end |
+| lulad_mirror | 275.5 x 165.8 um | point-symmetric array of two-finger 1.08/3 um units with dummy rows and columns, interleaved 9 V and 6 V sinks, cascodes in isolated p-wells in one deep n-well |
+| lulad_fshift | 21.7 x 7.2 um | each clamp in its own n-well tied to its source, n-wells at different potentials 2.0 um apart, a 50 fF MIM from out to hv over the latch |
+
+![lulad_vtoi](doc/lulad_vtoi_layout.png)
+![lulad_mirror](doc/lulad_mirror_layout.png)
+![lulad_fshift](doc/lulad_fshift_layout.png)
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (installed by both commands below). Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are closed the verdict is SIGNOFF OPEN.
+The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang, Icarus Verilog, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are closed the verdict of lulad.toml is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
-| `make drive` | builds the sequencer netlist, runs the drive bench at tt_27C_1v80 (0-3-6-9-6-3-0 at 80 kHz) and plots the output to build/drive_tt.png |
-| `make test` | builds everything from source, runs the pytest suite and `signoff run` on every configuration in signoff/ |
+| `make drive` | builds the netlists, runs the drive bench at tt_27C_1v80 (0-3-6-9-6-3-0 at 80 kHz) and plots the output to build/drive_tt.png |
+| `make test` | builds everything from source (sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
+| `make crossings` | every block's short bench and the power-up benches at eight corner crossings, and drive at one, into doc/corners.rst (outside CI, about 40 minutes with 4 jobs) |
+| `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
+| `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
 `.ci/run` calls `make test` and prints signoff/pending.
 
 ## Run time
 
-The figures come from the `make test` run above on 8 cores, where signoff runs benches and corners side by side and each ngspice run takes one core. The whole run took 10.0 minutes of wall time (66 CPU minutes). The slowest whole-circuit runs were drive at tt (8.0 minutes), rails_first at ss (7.2 minutes) and vdd_first at tt (6.9 minutes), each within its 10-minute budget.
+The `.ci/run` above took 17.7 minutes of wall time on 8 cores (131 CPU minutes), where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were drive at tt (8.1 minutes), drive at ff (8.0 minutes) and rails_first at ff (7.4 minutes), each within its 10-minute budget.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | spice/ | one subcircuit per block and the top lulad.spice |
+| layout/ | one klayout.db script per drawn block, the picture script and the extraction configuration |
 | rtl/ | the sequencer (lulad_seq.sv) and its synthesis script |
 | tb/ | the sequencer's Icarus testbench |
-| benches/ | ngspice decks of the sign-off benches, and the trim deck |
-| lulad/ | measurements, the safe-operating-area check, the trim search and the plot |
-| tests/ | pytest suite, with its own inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | datasheet, design review and design failures |
+| benches/ | ngspice decks of the sign-off benches, the trim deck, and the configurations of the crossing and mismatch runs |
+| lulad/ | measurements, the safe-operating-area check, the trim search, the finger merge, the crossing and mismatch reports and the plot |
+| tests/ | pytest suite, with its own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the open items |
+| doc/ | datasheet, design review, design failures, crossings and mismatch runs |
