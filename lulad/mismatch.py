@@ -5,11 +5,12 @@ FOLDER (its --out) and writes that section of the report. Every die is listed in
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from .crossings import revision
 
 REPORT = Path("doc/mismatch.rst")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -77,13 +78,6 @@ def vdd_absent_section(found):
             + (f" (dies {on})" if on else "") + ".", "",
             f"Largest gate drive of any switch: {max(drives):.4f} V. Rail current: {min(currents):.4f} to "
             f"{max(currents):.4f} uA. Largest |Vgs|: {max(gates):.4f} V.", ""]
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], stdout=subprocess.PIPE,
-                           text=True).stdout.strip()
-    return f"{head} with uncommitted changes" if dirty else head
 
 
 def write(kind, lines, path=REPORT):

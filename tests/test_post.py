@@ -234,3 +234,24 @@ def test_switch_drives_take_the_source_by_potential():
     assert drives["S6"].tolist() == [5.0, -3.0]
     assert drives["S3"].tolist() == [-3.0, 2.5]
     assert drives["S0"].tolist() == [3.0, 0.0]
+
+
+# vdd fast
+
+def test_vdd_fast_reports_the_peak_and_the_stress(tmp_path):
+    time = np.linspace(0.0, 20e-6, 2_001)
+    bump = 1.0 * np.exp(-(((time - 12e-6) / 1e-6) ** 2))
+    vectors = {"time": time, "v(v9)": 9.0 + 0 * time, "v(v6)": 6.0 + 0 * time,
+               "v(vbias9)": 4.5 - bump, "v(vbias6)": 1.5 - 0.5 * bump, "v(out)": 0 * time}
+    write(tmp_path / "vdd_fast.raw", vectors)
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    lines = post.vdd_fast(tmp_path)
+    assert lines[0] == "v9 - vbias9 peaks at 5.5000 V at 12.000 us"
+    assert lines[1] == "v6 - vbias6 peaks at 5.0000 V at 12.000 us"
+    assert figures(lines)["vgs_max_v"] == pytest.approx(5.5, abs=1e-6)
+
+
+def test_vdd_fast_needs_its_raw_file(tmp_path):
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(ValueError, match="no such"):
+        post.vdd_fast(tmp_path)
