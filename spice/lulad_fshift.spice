@@ -24,6 +24,6 @@ XLK out hv hv hv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.5
 
 * power-up state without vdd
 * The latch resolves from where the rail ramp leaves out, and the switch gate wiring holds out towards ground, so this ties it to hv.
-XCO out hv sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff, three times the top-level gate wire
+XCO out hv sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff, over twice the 20 ff gate wire estimate of the top
 
 .ends lulad_fshift
