@@ -1,6 +1,7 @@
 lulad converter start-up from a cold supply
 .include ../spice/lulad_vtoi.spice
 .include ../spice/lulad_mirror.spice
+.include ../spice/lulad_sinkgate.spice
 .include ../spice/lulad_railgen.spice
 
 * vdd and both rails ramp together from 0 v in 10 us, code 16
@@ -10,8 +11,9 @@ V6 v6 0 pwl(0 0 10u {v6})
 VREF vref 0 {vref}
 VT4 t4 0 pwl(0 0 10u {vdd})
 
-XV vdd 0 vref pg fb itail lulad_vtoi
-XM vdd 0 pg fb 0 0 0 0 t4 itail i9a i9b i9c i6a i6b i6c lulad_mirror
+XV vdd 0 vref pg fb itail d1 su lulad_vtoi
+XM vdd 0 pg fb 0 0 0 0 t4 itail i9a i9b i9c i6a i6b i6c nbias ncas lulad_mirror
+XS vdd 0 vref d1 su nbias ncas lulad_sinkgate
 XG9 v9 0 i9a i9b i9c vbias9 lulad_railgen
 XG6 v6 0 i6a i6b i6c vbias6 lulad_railgen
 

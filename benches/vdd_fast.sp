@@ -2,7 +2,8 @@ vdd_fast: rails up, VDD in 1 us, rst_n released after it, then 0-9-0
 .include ../spice/lulad.spice
 .include ../build/soa/vdd_fast.save
 
-.param tvdd=12u tclk=13u trst=14u t9=16u t0=21u tend=26u
+* the 0-9-0 command waits out the 20 us that vbias may take to settle after VDD
+.param tvdd=12u tclk=13u trst=14u t9=34u t0=39u tend=44u
 
 * rails ramp in 10 us and settle before VDD, which rises in 1 us
 vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd + 1u} {vdd})

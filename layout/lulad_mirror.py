@@ -397,6 +397,7 @@ label("m3", "itail", 52.0, 20.0)
 wire("m3", NBIAS_X, TRACKS_A["nbias"], NBIAS_X, track_y(1, "nbias"), 0.5)
 for y in (TRACKS_A["nbias"], TRACKS_C["nbias"], track_y(1, "nbias")):
     square("via2", NBIAS_X, y, 0.2)
+label("m3", "nbias", NBIAS_X, 20.0)
 
 
 # cascodes, each in its own p-well pocket of one deep n-well
@@ -446,10 +447,11 @@ ring = db.Region(db.DBox(KX - 2.6, KY - 3.51, KX + 39.4, KY + 7.4).to_itype(layo
 top.shapes(layout.layer(*LAYERS["nwell"])).insert(ring)
 box("dnwell", KX - 2.1, KY - 3.01, KX + 38.9, KY + 6.9)
 tap(KX - 2.0, KY + 6.2, KX + 38.8, KY + 6.61, "nsdm")
-box("m2", NCAS_X - 0.25, NCAS_Y - 0.15, 184.25, NCAS_Y + 0.15)
+box("m2", NCAS_X - 0.25, NCAS_Y - 0.15, 171.0, NCAS_Y + 0.15)
 wire("m3", NCAS_X, NCAS_Y, NCAS_X, track_y(1, "ncas"), 0.5)
 for y in (NCAS_Y, TRACKS_C["ncas"], track_y(1, "ncas")):
     square("via2", NCAS_X, y, 0.2)
+label("m2", "ncas", 170.5, NCAS_Y)
 
 
 # hold-downs, each in an n-well at its own source
@@ -511,14 +513,6 @@ wire("m3", FB_X, 30.0, FB_X, track_y(1, "fb"), 0.5)
 square("via2", FB_X, track_y(1, "fb"), 0.2)
 box("m3", 266.0, 29.75, FB_X + 0.25, 30.25)
 
-
-# ncas capacitor, ncas over vss
-
-mim(186.0, 4.0, 26.0)
-via(184.0, NCAS_Y, "m2", "m4")
-wire("m4", 184.0, NCAS_Y, 187.0, NCAS_Y, 0.5)
-via(199.0, 2.3, "m1", "m3")
-box("m3", 198.75, 2.3, 199.25, 4.0)
 
 box("hvi", 0.5, 0.5, 276.0, TOP + 1.3)
 

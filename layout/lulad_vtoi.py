@@ -9,8 +9,8 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20),
     "hvntm": (125, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
 }
-TEXT = {"met1": (68, 5), "met3": (70, 5)}
-PIN = {"met1": (68, 16), "met3": (70, 16)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
 SD = 0.5         # source/drain stripe between gates
 DUMMY_GAP = 0.4  # active row to dummy diffusion
@@ -283,9 +283,10 @@ hvi = top.dbbox().enlarged(0.5, 0.5)
 rect("hvi", hvi.left, hvi.bottom, hvi.right, hvi.top)
 
 for name, layer, x, y in (("vdd", "met1", 30.0, 71.18), ("vss", "met1", 30.0, 0.25), ("vref", "met3", VREF, 12.0),
-                          ("pg", "met3", PG, 40.0), ("fb", "met3", FB, 30.0), ("itail", "met3", ITAIL, 15.0)):
+                          ("pg", "met3", PG, 40.0), ("fb", "met3", FB, 30.0), ("itail", "met3", ITAIL, 15.0),
+                          ("d1", "met3", D1, 30.0), ("su", "met2", 50.0, 65.3)):
     top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans(x, y)))
-    half = 0.5 if layer == "met3" else 0.165
+    half = {"met1": 0.165, "met2": 0.16, "met3": 0.5}[layer]
     top.shapes(layout.layer(*PIN[layer])).insert(db.DBox(x - half, y - half, x + half, y + half))
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lulad_vtoi.gds")

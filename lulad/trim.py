@@ -19,7 +19,8 @@ SEARCH_TEMP = 27.0
 ON_STATE_TOLERANCE = 0.01
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim" / "search.sp"
-GENERATOR = ROOT / "spice" / "lulad_railgen.spice"
+# schematic-only blocks of the bias chain, taken from spice/ where the netlist handed over lacks them
+SCHEMATIC_ONLY = ("lulad_railgen", "lulad_sinkgate")
 
 READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 # a failed gmin stepping is not an error while a later method converges, but the
@@ -81,17 +82,19 @@ def control_script(vdd, temperatures):
     return "\n".join(lines)
 
 
-def generator_include(netlist):
-    """The rail generator's schematic where the configuration does not list it among the blocks it hands over."""
+def schematic_includes(netlist):
+    """The schematics of the bias chain's undrawn blocks that the configuration did not hand over."""
     text = Path(netlist).read_text(errors="replace")
-    if re.search(r"^\s*\.subckt\s+lulad_railgen\b", text, re.IGNORECASE | re.MULTILINE):
-        return ""
-    return f'.include "{GENERATOR}"'
+    lines = []
+    for cell in SCHEMATIC_ONLY:
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
+            lines.append(f'.include "{ROOT / "spice" / (cell + ".spice")}"')
+    return "\n".join(lines)
 
 
 def write_deck(path, header, netlist, vdd, temperatures, template=TEMPLATE):
     text = Path(template).read_text()
-    text = text.format(header=header, netlist=netlist, generator=generator_include(netlist),
+    text = text.format(header=header, netlist=netlist, schematics=schematic_includes(netlist),
                        control=control_script(vdd, temperatures))
     Path(path).write_text(text)
 

@@ -1,4 +1,4 @@
-.subckt lulad_mirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c
+.subckt lulad_mirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas
 
 * Every pmos copy is built from the same 1.08 um finger, because narrow-width effects made small trim devices carry up to three times their share.
 * Each copy has a source switch scaled with its width, so the trim switches drop the same voltage as the always-on ones.
@@ -46,9 +46,6 @@ XIP4 tb4 trim4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * unit sink is w=2 l=20 at 0.25 ua, moderate inversion so that the generator pairs match
 XDN nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=4 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ four units
 XDC ncas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ strong inversion, sets about 0.25 v across the sinks
-* holds the ia and ib cascodes off for a few us after the converter starts, because its start-up overshoot
-* would otherwise pull a and vbias more than 1 v below target
-XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ about 1.4 pf, outrun by vdd ramps faster than about 3 us
 
 * ota tail
 XTL itail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=4 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ four units, 1 ua

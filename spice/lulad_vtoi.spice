@@ -1,4 +1,4 @@
-.subckt lulad_vtoi vdd vss vref pg fb itail
+.subckt lulad_vtoi vdd vss vref pg fb itail d1 su
 
 * input pair
 XM1 d1 fb itail vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=8 ad=23.2 as=23.2 pd=175 ps=175 $ weak inversion, long for a small offset

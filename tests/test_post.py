@@ -255,3 +255,47 @@ def test_vdd_fast_needs_its_raw_file(tmp_path):
     deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
     with pytest.raises(ValueError, match="no such"):
         post.vdd_fast(tmp_path)
+
+
+# vref first
+
+def vref_first_vectors(settle_late=0.0):
+    """VDD up at 10 us, a dip at 40 us and back at 45 us; vbias9 settles 4 us after each rise, vbias6 6 us."""
+    time = np.linspace(0.0, 80e-6, 8_001)
+    vdd = np.interp(time, [0, 8e-6, 10e-6, 40e-6, 41e-6, 44e-6, 45e-6, 80e-6], [0, 0, 1.8, 1.8, 1.3, 1.3, 1.8, 1.8])
+    vbias9, vbias6 = 9.0 + 0 * time, 6.0 + 0 * time
+    for rise, stop in ((10e-6, 40e-6), (45e-6, 80e-6)):
+        inside = (time >= rise) & (time <= stop)
+        vbias9[inside] = np.where(time[inside] < rise + 4e-6, 9.0, 4.5)
+        late = settle_late if rise > 40e-6 else 0.0
+        vbias6[inside] = np.where(time[inside] < rise + 6e-6 + late, 6.0, 1.5)
+    return {"time": time, "v(vdd)": vdd, "v(v9)": 9.0 + 0 * time, "v(v6)": 6.0 + 0 * time,
+            "v(vbias9)": vbias9, "v(vbias6)": vbias6, "v(out)": 0 * time}
+
+
+def test_vref_first_takes_the_worst_settle_of_each_rise(tmp_path):
+    write(tmp_path / "vref_first.raw", vref_first_vectors(settle_late=3e-6))
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    lines = post.vref_first(tmp_path)
+    result = figures(lines)
+    assert result["vbias9_settle_us"] == pytest.approx(4.0, abs=0.02)
+    assert result["vbias6_settle_us"] == pytest.approx(9.0, abs=0.02)
+    assert sum("VDD up at" in line for line in lines) == 4
+
+
+def test_vref_first_refuses_a_settle_at_the_end_of_its_window(tmp_path):
+    write(tmp_path / "vref_first.raw", vref_first_vectors(settle_late=28e-6))
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(ValueError, match="vbias6 is not shown settled after VDD came up at 45"):
+        post.vref_first(tmp_path)
+
+
+def test_vdd_windows_end_at_each_fall():
+    time = np.arange(0.0, 10.0)
+    vdd = np.array([0, 1.8, 1.8, 1.8, 1.0, 1.0, 1.8, 1.8, 1.8, 1.8])
+    assert post.vdd_windows(time, vdd) == [(1.0, 3.0), (6.0, 9.0)]
+
+
+def test_vdd_windows_need_a_rise():
+    with pytest.raises(ValueError, match="must start below"):
+        post.vdd_windows(np.arange(3.0), np.array([1.8, 1.8, 1.8]))

@@ -156,19 +156,24 @@ def test_missing_environment_exits_nonzero(monkeypatch):
     assert trim.main() != 0
 
 
-# the rail generator's schematic where the netlist lacks it
+# the undrawn blocks' schematics where the netlist lacks them
 
-def test_deck_takes_the_generator_schematic_only_when_missing(tmp_path):
+def test_deck_takes_each_schematic_only_when_missing(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     alone = tmp_path / "alone.spice"
-    alone.write_text(".subckt lulad_vtoi vdd vss vref pg fb itail\n.ends\n")
+    alone.write_text(".subckt lulad_vtoi vdd vss vref pg fb itail d1 su\n.ends\n")
+    some = tmp_path / "some.spice"
+    some.write_text(alone.read_text() + ".SUBCKT lulad_railgen rail vss ia ib ic vbias\n.ends\n")
     whole = tmp_path / "whole.spice"
-    whole.write_text(alone.read_text() + ".SUBCKT lulad_railgen rail vss ia ib ic vbias\n.ends\n")
-    for netlist, expected in ((alone, 1), (whole, 0)):
+    whole.write_text(some.read_text() + ".subckt lulad_sinkgate vdd vss vref d1 su nbias ncas\n.ends\n")
+    generator = str(trim.ROOT / "spice" / "lulad_railgen.spice")
+    gate = str(trim.ROOT / "spice" / "lulad_sinkgate.spice")
+    for netlist, expected in ((alone, (1, 1)), (some, (0, 1)), (whole, (0, 0))):
         deck = tmp_path / f"{netlist.stem}.sp"
         trim.write_deck(deck, header, netlist, 1.8, [27.0])
-        assert deck.read_text().count(str(trim.GENERATOR)) == expected
+        text = deck.read_text()
+        assert (text.count(generator), text.count(gate)) == expected
 
 
 def test_deck_needs_its_netlist(tmp_path):
