@@ -16,16 +16,16 @@ VT4 t4 0 {vdd}
 
 * voltage injection
 XVV vdd 0 vref pav fbv itailv d1v suv lulad_vtoi
-XMV vdd 0 pbv fbv 0 0 0 0 t4 itailv i9av i9bv i9cv i6av i6bv i6cv nbiasv ncasv lulad_mirror
-XSV vdd 0 vref d1v suv nbiasv ncasv lulad_sinkgate
+XMV vdd 0 pbv fbv 0 0 0 0 t4 itailv i9av i9bv i9cv i6av i6bv i6cv nbiasv ncasv holdv lulad_mirror
+XSV vdd 0 vref d1v suv nbiasv ncasv holdv lulad_sinkgate
 XG9V v9 0 i9av i9bv i9cv vbias9v lulad_railgen
 XG6V v6 0 i6av i6bv i6cv vbias6v lulad_railgen
 VINJ pbv pav dc 0 ac 1
 
 * current injection
 XVI vdd 0 vref pai fbi itaili d1i sui lulad_vtoi
-XMI vdd 0 pbi fbi 0 0 0 0 t4 itaili i9ai i9bi i9ci i6ai i6bi i6ci nbiasi ncasi lulad_mirror
-XSI vdd 0 vref d1i sui nbiasi ncasi lulad_sinkgate
+XMI vdd 0 pbi fbi 0 0 0 0 t4 itaili i9ai i9bi i9ci i6ai i6bi i6ci nbiasi ncasi holdi lulad_mirror
+XSI vdd 0 vref d1i sui nbiasi ncasi holdi lulad_sinkgate
 XG9I v9 0 i9ai i9bi i9ci vbias9i lulad_railgen
 XG6I v6 0 i6ai i6bi i6ci vbias6i lulad_railgen
 VPRB pbi pai dc 0

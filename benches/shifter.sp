@@ -25,8 +25,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim4 vdd 1k
 xvtoi vdd 0 vref pg fb itail d1 su lulad_vtoi
-xmirror vdd 0 pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas lulad_mirror
-xgate vdd 0 vref d1 su nbias ncas lulad_sinkgate
+xmirror vdd 0 pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas hold lulad_mirror
+xgate vdd 0 vref d1 su nbias ncas hold lulad_sinkgate
 xrail9 v9 0 i9a i9b i9c vbias9 lulad_railgen
 xrail6 v6 0 i6a i6b i6c vbias6 lulad_railgen
 

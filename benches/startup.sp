@@ -12,8 +12,8 @@ VREF vref 0 {vref}
 VT4 t4 0 pwl(0 0 10u {vdd})
 
 XV vdd 0 vref pg fb itail d1 su lulad_vtoi
-XM vdd 0 pg fb 0 0 0 0 t4 itail i9a i9b i9c i6a i6b i6c nbias ncas lulad_mirror
-XS vdd 0 vref d1 su nbias ncas lulad_sinkgate
+XM vdd 0 pg fb 0 0 0 0 t4 itail i9a i9b i9c i6a i6b i6c nbias ncas hold lulad_mirror
+XS vdd 0 vref d1 su nbias ncas hold lulad_sinkgate
 XG9 v9 0 i9a i9b i9c vbias9 lulad_railgen
 XG6 v6 0 i6a i6b i6c vbias6 lulad_railgen
 

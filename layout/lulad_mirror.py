@@ -226,10 +226,10 @@ box("nwell", AX - 0.7, AY - 0.5, RIGHT + 0.7, TOP + 0.34)
 # source switches, beside the array on its left
 
 SWITCHES = [("s0", 0.42, 1, "tb0"), ("s1", 0.54, 1, "tb1"), ("s2", 1.08, 1, "tb2"), ("s3", 2.16, 1, "tb3"),
-            ("s4", 4.32, 1, "tb4"), ("sc", 15.0, 1, "vss"), ("sb", 13.92, 4, "vss"), ("sm", 15.0, 8, "vss")]
+            ("s4", 4.32, 1, "tb4"), ("sc", 15.0, 1, "hold"), ("sb", 13.92, 4, "vss"), ("sm", 15.0, 8, "vss")]
 SY = 13.4
 BAR = {net: SY + 16.2 + 0.8 * j for j, (net, *_) in enumerate(SWITCHES)}
-GATE_Y = {"tb0": 8.8, "tb1": 9.4, "tb2": 10.0, "tb3": 10.6, "tb4": 11.2, "vss": 11.8}
+GATE_Y = {"hold": 8.2, "tb0": 8.8, "tb1": 9.4, "tb2": 10.0, "tb3": 10.6, "tb4": 11.2, "vss": 11.8}
 gate_x = {}
 
 # buses
@@ -311,6 +311,10 @@ label("m1", "vss", 10.0, 2.3)
 box("m1", 21.355, 2.3, 21.645, GATE_Y["vss"] + 0.16)
 square("via1", 21.5, GATE_Y["vss"], 0.15)
 box("m2", 21.34, GATE_Y["vss"] - 0.15, gate_x["vss"] + 0.16, GATE_Y["vss"] + 0.15)
+
+# gate track of the cascode bias switch, driven by the sink gate
+box("m2", 22.0, GATE_Y["hold"] - 0.15, gate_x["hold"] + 0.16, GATE_Y["hold"] + 0.15)
+label("m2", "hold", 22.3, GATE_Y["hold"])
 
 
 # nmos sinks

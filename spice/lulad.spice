@@ -2,8 +2,8 @@
 
 * bias chain
 xvtoi vdd vss vref pg fb itail d1 su lulad_vtoi
-xmirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas lulad_mirror
-xgate vdd vss vref d1 su nbias ncas lulad_sinkgate
+xmirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas hold lulad_mirror
+xgate vdd vss vref d1 su nbias ncas hold lulad_sinkgate
 xrail9 v9 vss i9a i9b i9c vbias9 lulad_railgen
 xrail6 v6 vss i6a i6b i6c vbias6 lulad_railgen
 

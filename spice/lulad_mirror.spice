@@ -1,4 +1,4 @@
-.subckt lulad_mirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas
+.subckt lulad_mirror vdd vss pg fb trim0 trim1 trim2 trim3 trim4 itail i9a i9b i9c i6a i6b i6c nbias ncas hold
 
 * Every pmos copy is built from the same 1.08 um finger, because narrow-width effects made small trim devices carry up to three times their share.
 * Each copy has a source switch scaled with its width, so the trim switches drop the same voltage as the always-on ones.
@@ -26,8 +26,8 @@ XT4 nbias pg s4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.28 l=3 nf=16 ad=2.82 as=2.
 XRZ pg cz vss sky130_fd_pr__res_high_po_0p69 l=120 $ about 57 kohm, puts the zero near the output pole
 XCC cz fb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pf, unity gain near 300 khz
 
-* cascode bias copy, 0.25 ua
-XSC sc vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* cascode bias copy, 0.25 ua, off while the sinks are held
+XSC sc hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMC ncas pg sc vdd sky130_fd_pr__pfet_g5v0d10v5 w=59.4 l=3 nf=55 ad=8.93 as=8.93 pd=93.3 ps=93.3
 
 * trim inverters

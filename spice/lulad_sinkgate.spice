@@ -1,12 +1,13 @@
-.subckt lulad_sinkgate vdd vss vref d1 su nbias ncas
+.subckt lulad_sinkgate vdd vss vref d1 su nbias ncas hold
 
-* Holds the generator cascodes off (ncas at vss) until VDD is above an undervoltage
-* lockout set against vref and the converter regulates, so that no sink ever carries the
-* converter's start-up or Miller slew current. hold is high (sinks off) by default.
+* Holds the generator cascodes off until VDD is above a lockout set against vref and the
+* converter regulates, so that no sink carries the converter's start-up, slew or headroom-loss
+* current. hold high turns off the cascode bias copy (its source switch in the mirror) and
+* grounds ncas. Once released, only the lockout or a restart of the converter asserts hold again.
 
 * vdd divider
-* 1305 um over 5088 um releases at 1.53 to 1.55 V. XPH shorts XRA1 once released, so the
-* sinks drop again at 1.49 to 1.51 V, still above the 1.45 V where the converter loses regulation.
+* 1305 um over 5088 um releases near 1.53 V. XPH shorts XRA1 once released, so the
+* sinks drop again near 1.49 V, still above the 1.45 V where the converter loses regulation.
 XRA1 vdd ra vss sky130_fd_pr__res_high_po_0p69 l=250
 XRA2 ra nd vss sky130_fd_pr__res_high_po_0p69 l=1055
 XRB1 nd rb1 vss sky130_fd_pr__res_high_po_0p69 l=1272 $ about 18 Mohm in all, 0.1 ua from vdd
@@ -15,31 +16,55 @@ XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p69 l=1272
 XRB4 rb3 vss vss sky130_fd_pr__res_high_po_0p69 l=1272
 XPH ra hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis, on once released
 
-* comparator of the divider against vref
-XNA na vref cs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ long, for an offset of a few mv
+* lockout comparator
+* The mirror sits on the divider side, so ok is pulled up only by a working mirror. When the
+* loads lack headroom at low VDD, XNA pulls ok to ground and the sinks stay held.
+XNA ok vref cs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10.6 ps=10.6 $ long, for an offset of a few mv
 XNB nb nd cs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=1.16 pd=10.6 ps=10.6
 XRT1 cs rt vss sky130_fd_pr__res_high_po_0p69 l=530 $ resistor tail, needs no bias from the chain it gates
 XRT2 rt vss vss sky130_fd_pr__res_high_po_0p69 l=530
-XPL na na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPM hold na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPL nb nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPM ok nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* release path
-* hold is pulled low only through both XNE and XNB. Without comparator current or
-* regulation, XPU keeps it at vdd, so the sinks stay off.
-XNE hold e nb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPU hold vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of na, well under the comparator tail
+* regulation window
+* XPD and XPO copy one finger of the ota load, so they carry a sixth of m1's current. e rises
+* once m1 carries about a quarter of the tail and over once it carries about four fifths,
+* so release waits until fb has come up to vref and has not run past it.
+XPD e d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XND1 e nbias en vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XND2 en nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 30 um in all, two thirds of one 20 um device
+XPO over d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNO over nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR e over vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears e while over is high
+XIOP inside over vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XION inside over vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* regulation sense
-* XPD copies the current of M1 (one finger of XM3) and XND sinks about a quarter of the
-* tail's share, so e rises only once fb is within a few tens of mv of vref.
-XPD e d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of xm3
-XND e nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNS e su vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears e on every restart
+* converter running
+XISP run su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISN run su vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* the hold itself
-XNH ncas hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the 0.25 ua cascode bias copy within tens of mv
+* hold latch, hold = not(ok and run and ((e and inside) or released))
+XLN1 hold ok l1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLN2 l1 run l2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLN3 l2 e l3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLN4 l3 inside vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLN5 l2 released vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLP1 hold ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than the stack, held is the default
+XLP2 hold run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP3 p1 e vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP4 p1 inside vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP5 hold released p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIHP released hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIHN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire-load estimates
-CWH hold vss 5f
-CWE e vss 5f
+* power-up state
+* hold and over ride up with VDD and released stays at ground, so the latch comes up held and
+* e is cleared until nbias has charged. XPD's drain junction to its well would otherwise carry e
+* up with a fast VDD ramp and release the sinks while the converter still waits for its tail.
+XCH hold vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF
+XCR released vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCO over vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* ncas to ground while held
+XNH ncas hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lulad_sinkgate

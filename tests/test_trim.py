@@ -166,7 +166,7 @@ def test_deck_takes_each_schematic_only_when_missing(tmp_path):
     some = tmp_path / "some.spice"
     some.write_text(alone.read_text() + ".SUBCKT lulad_railgen rail vss ia ib ic vbias\n.ends\n")
     whole = tmp_path / "whole.spice"
-    whole.write_text(some.read_text() + ".subckt lulad_sinkgate vdd vss vref d1 su nbias ncas\n.ends\n")
+    whole.write_text(some.read_text() + ".subckt lulad_sinkgate vdd vss vref d1 su nbias ncas hold\n.ends\n")
     generator = str(trim.ROOT / "spice" / "lulad_railgen.spice")
     gate = str(trim.ROOT / "spice" / "lulad_sinkgate.spice")
     for netlist, expected in ((alone, (1, 1)), (some, (0, 1)), (whole, (0, 0))):

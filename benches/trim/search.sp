@@ -14,8 +14,8 @@ VT3 t3 0 0
 VT4 t4 0 0
 
 XV vdd 0 vref pg fb itail d1 su lulad_vtoi
-XM vdd 0 pg fb t0 t1 t2 t3 t4 itail i9a i9b i9c i6a i6b i6c nbias ncas lulad_mirror
-XS vdd 0 vref d1 su nbias ncas lulad_sinkgate
+XM vdd 0 pg fb t0 t1 t2 t3 t4 itail i9a i9b i9c i6a i6b i6c nbias ncas hold lulad_mirror
+XS vdd 0 vref d1 su nbias ncas hold lulad_sinkgate
 XG9 v9 0 i9a i9b i9c vbias9 lulad_railgen
 XG6 v6 0 i6a i6b i6c vbias6 lulad_railgen
 

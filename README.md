@@ -6,7 +6,9 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
  vref -> lulad_vtoi --pg,fb--> lulad_mirror --i9a..c--> lulad_railgen (v9) --> vbias9 --+
          (OTA, R1,             (master, trimmed  i6a..c--> lulad_railgen (v6) --> vbias6 --+
           start-up)             copies, sinks)      ^ trim[4:0]                           |
-                                                                                          v
+             |  d1, su              ^ ncas (held at 0 V until VDD is up and fb regulates)  |
+             +-----> lulad_sinkgate +                                                     |
+                     (VDD lockout against vref, regulation sense)                        v
  clk, rst_n, level[1:0] -> lulad_seq -> en9, off6 -> lulad_fshift x2 (v9, vbias9) --+
                                         on6, on3  -> lulad_fshift x2 (v6, vbias6) --+--> lulad_outstage --> out -- 33 ohm -- 68 pF
                                         off3, en0 -> lulad_shift3 x2 (v3)         --+    S9 S6 S3 S0
