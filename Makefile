@@ -6,7 +6,7 @@ DRAWN = lulad_vtoi lulad_mirror lulad_fshift
 GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
 MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
 CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast vref_first)
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 
 .PHONY: all deps build seq gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean

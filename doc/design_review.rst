@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5), and the fix proposed for C1 was itself reviewed before it was built (R3). The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,135 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Later scratch figures (attempt 3) use signoff's headers and mode.
      - none
      - noted
+   * - R4.1
+     - With vref present before VDD and a slow VDD ramp (100 us to 1 ms), the first cut of the sink gate released the sinks while the OTA lacked headroom, and v9 - vbias9 reached 7.86 V at ss_n40C_1v62 (1 ms) and 7.87 V at sf, -40 C (100 us). Its lockout failed towards release below about 1.5 V, and its regulation sense opened on over-current.
+     - blocks SOA with vref before VDD
+     - The lockout's mirror sits on the divider side, so a starved comparator holds the sinks. Release needs a window on M1's share of the tail and sets a latch.
+     - vref_first (20 us and 1 ms ramps, a dip, vref first) at every corner and at the crossings; the reviewer's decks rerun on the revised cell.
+     - STATE_R41
+   * - R4.2
+     - VDD dips to 1.45 V at sf, -40 C re-released the sinks of the first cut (7.87 V), and a dip to 1.3 V gave 5.31 V on recovery.
+     - blocks SOA on a brown-out
+     - As R4.1. The window keeps the sinks held while fb runs above vref on recovery.
+     - vref_first (dip to 1.3 V); the reviewer's dip decks rerun on the revised cell (4.84 V at code 31).
+     - STATE_R42
+   * - R4.3
+     - 50 mV of 1 MHz ripple on VDD at 1.62 V and -40 C chopped the first cut's sinks every cycle (v9 - vbias9 down to 2.2 V), and 2 us droops of 50 to 100 mV dropped them.
+     - degrades function
+     - Once released, only the lockout or a restart of the start-up branch asserts hold.
+     - the reviewer's ripple decks rerun on the revised cell (one release, no hold afterwards).
+     - held in scratch
+   * - R4.4
+     - The first cut's release ratio XPD/XND at regulation was 1.12 on a 3.6 sigma die at sf, -40 C, code 0, where below 1.0 the sinks never release.
+     - degrades margin
+     - The clearing NMOS is 30 um long instead of 20 um, so release comes at about a quarter of the tail, half of M1's regulated share.
+     - trim_bias9_mismatch and the 200-die trim run; the vbias settle rows.
+     - STATE_R44
+   * - R4.5
+     - Rail - vbias overshoots its settled value by about 0.24 V after release, so a top die at code 31 would reach about 5.2 V.
+     - holds, margin reduced
+     - None yet.
+     - 1 us ramps at code 31 in scratch: 5.09 V worst over 16 corners.
+     - holds
+   * - R4.6
+     - The first cut's default state at low VDD leaned towards release.
+     - root of R4.1
+     - The latch is set only through the lockout, the running converter and the window, and MIM capacitors bring hold and the over-current node up with VDD.
+     - vdd_fast, vref_first, rails_first.
+     - STATE_R46
+   * - R4.7
+     - VDD first, rails last, code 31, ss, 105 C, VDD 1.62 V, res and cap low: 5.44 V on xshift6u.xup2 (5.52 V in a chain run). The design before the sink gate gave the same.
+     - degrades margin, predates the change
+     - Not changed. When the rails ramp with the sinks already on, G lags the rail and A is held back by the string's capacitance, which the sink gate does not touch.
+     - The reviewer's whole-circuit run only. The vdd_first rows run code 16.
+     - holds, 5.44 V
+   * - R4.8
+     - With vref after VDD, the first cut's hold oscillated with a 1 to 2 us period while vref was 0.
+     - cosmetic
+     - The latch replaces the first cut's sense path, and su holds it while the converter is off.
+     - none
+     - noted
+   * - R4.9
+     - Costs to the rows: loop margins, converter start, the settle after the later supply, vdd_absent, quiescent power.
+     - holds
+     - None needed.
+     - loop, startup, rails_first, vdd_first, vdd_absent and drive at every corner.
+     - STATE_R49
+   * - R4.10
+     - Lockout thresholds of the first cut in slow sweeps: drop at 1.49 to 1.51 V and release at 1.53 to 1.54 V at five corners, at least 79 mV below 1.62 V; sf, -40 C failed (R4.1).
+     - holds except at sf
+     - The revised comparator holds when starved, so at sf, -40 C it drops at 1.523 V and releases at 1.543 V (R5.3).
+     - the reviewer's sweeps.
+     - holds
+   * - R4.11
+     - vref present with 20 us and 100 us VDD ramps, and vref following VDD with 3 to 20 us ramps: at most 4.99 and 5.09 V in bias-chain runs, except sf at 100 us (R4.1).
+     - holds
+     - None.
+     - supply_order (20 us ramp), rails_first, vdd_first.
+     - holds
+   * - R4.12
+     - The new cell's own stresses are at most 1.62 V, and in the released state the first cut left XNH weakly on (ncas 3 to 9 mV lower at 105 C).
+     - holds
+     - The revised latch drives hold to ground once released.
+     - the SOA check of every whole-circuit bench.
+     - holds
+   * - R5.1
+     - With VDD and the rails up, vref stepped up after VDD: the revised sink gate released at once, and v9 - vbias9 reached 6.57 V at code 31 (bias chain, sf, -40 C) and |Vgs| 5.91 V in the whole circuit (sf, -40 C, core extracted). With vref absent the lockout passes and the window reads inside while the converter relaxes with its tail in triode.
+     - blocks SOA with vref after VDD
+     - A threshold NMOS on vref marks vref present and is a condition of release, and e is cleared unless vref is present, the lockout passes and the start-up branch is idle.
+     - supply_order (vref removed and restored in 1 us and in 100 us with VDD up) at every corner and at the crossings; the reviewer's decks rerun (4.86 to 4.92 V).
+     - STATE_R51
+   * - R5.2
+     - With vref held at 0 V the revised cell chopped the sinks (released 20 to 85% of the time).
+     - degrades, sinks released out of regulation
+     - As R5.1.
+     - supply_order; the reviewer's 1 ms vref ramps rerun (one release each).
+     - STATE_R52
+   * - R5.3
+     - A slow VDD sweep to 1.3 V at sf, -40 C: the converter leaves regulation (9.6 mV of error) just before the lockout drops at 1.523 V, and the hysteresis there is only 20 mV.
+     - holds, no margin at sf, -40 C
+     - Not changed. The lockout cannot rise much further below the 1.62 V supply minimum.
+     - the reviewer's sweep rerun: 4.85 V at code 31.
+     - holds
+   * - R5.4
+     - 50 mV of ripple on VDD at 1.62 V: no hold, but rail - vbias swings by about 0.3 V at 100 kHz through the converter's supply rejection, as before the sink gate.
+     - holds for the sink gate
+     - None.
+     - the reviewer's ripple decks.
+     - holds
+   * - R5.5
+     - Window margins at regulation: the e ratio is at least 1.89 (sf, -40 C, code 0) and the over ratio at least 1.24 (fs, -40 C) over 17 corner cases, and every one of 22 mismatch dies released.
+     - holds, answers R4.4
+     - None.
+     - the reviewer's replica and mismatch runs.
+     - holds
+   * - R5.6
+     - VDD ramps of 1 ms and 1 us at code 31: one release each, peaks at most 4.99 V (1 ms) and 5.11 V (1 us).
+     - holds
+     - None.
+     - vdd_fast and supply_order at every corner.
+     - holds
+   * - R5.7
+     - Release comes as the start-up overshoot decays, with fb 30 to 64 mV above vref, while the cell's comment said release waited until fb had not run past vref.
+     - cosmetic
+     - The comment now says release is refused while M1 takes most of the tail.
+     - none
+     - mended
+   * - R5.8
+     - VDD removed for 2 us and back in 1 us: hold is low for 0.02 to 0.16 us while VDD is between 0.8 and 1.1 V.
+     - cosmetic, the peak is not affected
+     - None.
+     - the reviewer's deck rerun: 4.91 V.
+     - noted
+   * - R5.9
+     - rails_first and vdd_first at ss_n40C_1v62 with the core extracted: vbias settles in 10.5 and 11.0 us after the later supply (rails first) and 2.3 and 3.5 us (VDD first).
+     - holds
+     - None.
+     - the rails_first and vdd_first settle rows.
+     - STATE_R59
+   * - R5.10
+     - The sink gate draws about 1.6 uA from VDD once released (about 3 uW).
+     - holds
+     - None.
+     - quiescent.
+     - STATE_R510

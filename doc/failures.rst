@@ -34,7 +34,16 @@ Attempt 2 against the fast-ramp overshoot: soft start on the reference
    An RC of about 3.2 us (1 Mohm of res_high_po, 3.2 pF of MIM) between vref and the OTA, discharged while VDD is absent, so that the copies approach their final current from below when tau is at least Cc R1. Scratch runs at tt, ss and ff at 27 C gave 4.6 V peaks. The review of the change, run before it was built, found it fails at ff, 105 C, VDD 1.62 V with res and cap low (5.60 V at code 16, 5.86 V at code 31), because the ramp is used up while the tail line charges, and that the converter_start row cannot hold at the same time (11.2 us at tt_27C_1v80, 15.6 us at ss_n40C_1v62 in the startup bench with the cell added). Not built.
 
 Attempt 3 against the fast-ramp overshoot: sinks held off until the converter regulates (built)
-   lulad_sinkgate holds the cascode gate line ncas at ground, so the ia and ib cascodes of both generators stay off, until VDD is above an undervoltage lockout set by a resistor ratio against vref and a copy of the OTA's M1 current shows that fb has reached vref. The sinks are then released into a settled converter and rail - vbias approaches its target from below, whatever the ramp or the order of VDD, the rails and vref. The converter gained ports d1 and su, the mirror gained nbias and ncas and lost the capacitor on ncas. REVIEW_PLACEHOLDER The cost is a slower vbias settle after the later supply (11.7 us at ss_n40C_1v62 in rails_first with the core extracted, against 4.75 us before), so rails_first now runs to 45 us and vdd_fast commands its 0-9-0 after the 20 us settle window.
+   lulad_sinkgate holds the ia and ib cascodes of both generators off, by turning off the cascode bias copy in the mirror and grounding ncas, until VDD is above an undervoltage lockout set by a resistor ratio against vref and a copy of the OTA's M1 current shows that fb has reached vref. The sinks are then released into a settled converter and rail - vbias approaches its target from below. The converter gained ports d1 and su, the mirror gained nbias, ncas and hold and lost the capacitor on ncas. The cost is a slower vbias settle after the later supply (about 11 us at ss_n40C_1v62 in rails_first, against 4.75 us before), so rails_first now runs to 45 us and vdd_fast commands its 0-9-0 after the 20 us settle window.
+
+First cut of the sink gate: released out of regulation
+   The review of the first cut of lulad_sinkgate, run before its layout changes were built, found two failures and a false hold (doc/design_review.rst, R4.1 to R4.3). With vref present before a slow VDD ramp, v9 - vbias9 reached 7.86 V at ss_n40C_1v62 (1 ms ramp) and 7.87 V at sf, -40 C (100 us ramp), and a dip of VDD to 1.45 V at sf re-released the sinks. The lockout's PMOS mirror sat on its output side, so at low VDD the mirror lost headroom and the output fell towards release. The regulation sense also opened on over-current, because with the OTA out of headroom M1 still carries its share. Separately, 50 mV of 1 MHz ripple on VDD at 1.62 V and -40 C swung fb enough to chop the sinks on and off every cycle. Fix: the mirror moved to the divider side, so that a starved comparator holds the sinks. Release now needs a window (M1 above about a quarter and below about four fifths of the tail) and sets a latch that only the lockout or a restart of the start-up branch clears, so ripple and brief over-current do nothing once the sinks are released. The reviewer's failing decks gave 4.55 to 4.84 V with the revised cell, with no false hold under the ripple.
+
+Power-up state of the regulation window
+   The revised cell first released the sinks 3.5 us after a 1 us VDD ramp at tt, while the converter still waited for its tail line, and v9 - vbias9 reached 6.13 V in a scratch run of the bias chain. The drain junction of the M1 copy (XPD, 20 um wide) to its n-well had carried e up with VDD, and the nbias copy that clears it carries only nanoamperes until nbias has charged. Fix: e is cleared while the over-current node is high, and a 70 fF MIM capacitor from that node to VDD makes it come up high. The same run then released at 20.5 us and peaked at 4.63 V.
+
+Sink gate with vref after VDD
+   The second review of the sink gate found that with VDD and the rails up and vref absent the lockout passes, because its vref transistor is then off, and the converter relaxes through its start-up branch with the OTA tail in triode, where the window reads inside. The latch released and held the sinks repeatedly, and when vref stepped up it released at once, so v9 - vbias9 reached 6.57 V at code 31 in a bias-chain run at sf, -40 C, and 5.91 V of |Vgs| in the whole circuit with the core extracted. A comparator of vref against a divider tap at 0.4 VDD was tried first. Alone it did not cure the step (6.35 to 6.62 V in the same runs), because e, discharged by nanoamperes only, remembered M1's current from the relaxation. On a slow vref ramp it also chopped the sinks near its threshold, which the lockout's hysteresis moves the wrong way once released. Fix: e is cleared unless vref is present, the lockout passes and the start-up branch is idle, and a threshold NMOS on vref against a weak pull-up marks vref present. The failing decks then gave 4.86 to 4.92 V, and 1 ms vref ramps released once.
 
 Rejected power-up fixes
    An RC filter between nbias and the sink gates starved the OTA tail while it charged, so the converter hung at fb of about 1.0 V and vbias settled 15 to 27 us late. A capacitor from pg to VDD raised the overshoot to 6.0 V. A capacitor from G to the rail loaded A through the replica and stretched the vbias6 settle to 9.8 us.

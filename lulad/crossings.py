@@ -24,7 +24,7 @@ CROSSINGS = {
     "ss_n40C_1v62_passives_low": "slow and cold transistors, resistors and capacitors low",
     "ff_105C_1v98_passives_high": "fast and hot transistors, resistors and capacitors high",
 }
-BENCHES = ["shifter", "loop", "startup", "trim", "rails_first", "vdd_first", "vdd_fast", "vref_first"]
+BENCHES = ["shifter", "loop", "startup", "trim", "rails_first", "vdd_first", "vdd_fast", "supply_order"]
 EXTRA = [("drive", "ss_105C_1v62_rails_low")]
 
 

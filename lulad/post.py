@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the raw file and netlist of one run.
 
-python3 -m lulad.post drive | power_up | vdd_fast | vref_first | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+python3 -m lulad.post drive | power_up | vdd_fast | supply_order | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
 import os
@@ -94,31 +94,31 @@ def vdd_fast(folder):
     return bias_peaks(vectors) + soa_lines(folder, vectors)
 
 
-def vref_first(folder):
-    vectors = raw.read(folder / "vref_first.raw")
+def supply_order(folder):
+    vectors = raw.read(folder / "supply_order.raw")
     time = vectors["time"]
     lines = bias_peaks(vectors)
     worst = {"vbias9": 0.0, "vbias6": 0.0}
-    for start, stop in vdd_windows(time, raw.voltage(vectors, "vdd")):
+    for start, stop in supply_windows(time, [raw.voltage(vectors, name) for name in ("vdd", "vref")]):
         kept = (time >= start) & (time <= stop)
         for name in worst:
             settle = measure.settle_after(time[kept], raw.voltage(vectors, name)[kept], start)
             if start + settle > stop - 5e-6:
-                raise ValueError(f"{name} is not shown settled after VDD came up at {start * 1e6:.3f} us")
-            lines.append(f"VDD up at {start * 1e6:.3f} us: {name} settled {settle * 1e6:.3f} us later")
+                raise ValueError(f"{name} is not shown settled after the supplies came up at {start * 1e6:.3f} us")
+            lines.append(f"supplies up at {start * 1e6:.3f} us: {name} settled {settle * 1e6:.3f} us later")
             worst[name] = max(worst[name], settle)
     lines += [f"{name}_settle_us = {settle * 1e6:.6g}" for name, settle in worst.items()]
     return lines + soa_lines(folder, vectors)
 
 
-def vdd_windows(time, vdd, share=0.999):
-    """[(start, stop)] of each stretch with VDD at its full value, from its rise to the next fall."""
-    full = vdd >= share * float(np.max(vdd))
+def supply_windows(time, supplies, share=0.999):
+    """[(start, stop)] of each stretch with every supply at its full value, from the later rise to the next fall."""
+    full = np.logical_and.reduce([volts >= share * float(np.max(volts)) for volts in supplies])
     edges = np.flatnonzero(np.diff(full.astype(int))) + 1
     rises = [int(index) for index in edges if full[index]]
     falls = [int(index) for index in edges if not full[index]]
     if full[0] or not rises:
-        raise ValueError("VDD must start below its full value and reach it")
+        raise ValueError("the supplies must start below their full values and reach them")
     windows = []
     for rise in rises:
         after = [fall for fall in falls if fall > rise]
@@ -174,7 +174,7 @@ def supplies_up(vectors, sources):
 
 
 def main(argv):
-    benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "vref_first": vref_first,
+    benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
                "vdd_absent": vdd_absent}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")

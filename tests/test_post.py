@@ -257,45 +257,48 @@ def test_vdd_fast_needs_its_raw_file(tmp_path):
         post.vdd_fast(tmp_path)
 
 
-# vref first
+# supply order
 
-def vref_first_vectors(settle_late=0.0):
-    """VDD up at 10 us, a dip at 40 us and back at 45 us; vbias9 settles 4 us after each rise, vbias6 6 us."""
-    time = np.linspace(0.0, 80e-6, 8_001)
-    vdd = np.interp(time, [0, 8e-6, 10e-6, 40e-6, 41e-6, 44e-6, 45e-6, 80e-6], [0, 0, 1.8, 1.8, 1.3, 1.3, 1.8, 1.8])
+def supply_order_vectors(settle_late=0.0):
+    """VDD up at 10 us, a dip at 40 us and back at 45 us, vref gone at 60 us and back at 65 us;
+    vbias9 settles 4 us after each rise, vbias6 6 us."""
+    time = np.linspace(0.0, 100e-6, 10_001)
+    vdd = np.interp(time, [0, 8e-6, 10e-6, 40e-6, 41e-6, 44e-6, 45e-6, 100e-6], [0, 0, 1.8, 1.8, 1.3, 1.3, 1.8, 1.8])
+    vref = np.interp(time, [0, 5e-6, 6e-6, 60e-6, 61e-6, 64e-6, 65e-6, 100e-6], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
     vbias9, vbias6 = 9.0 + 0 * time, 6.0 + 0 * time
-    for rise, stop in ((10e-6, 40e-6), (45e-6, 80e-6)):
+    for rise, stop in ((10e-6, 40e-6), (45e-6, 60e-6), (65e-6, 100e-6)):
         inside = (time >= rise) & (time <= stop)
         vbias9[inside] = np.where(time[inside] < rise + 4e-6, 9.0, 4.5)
-        late = settle_late if rise > 40e-6 else 0.0
+        late = settle_late if rise > 60e-6 else 0.0
         vbias6[inside] = np.where(time[inside] < rise + 6e-6 + late, 6.0, 1.5)
-    return {"time": time, "v(vdd)": vdd, "v(v9)": 9.0 + 0 * time, "v(v6)": 6.0 + 0 * time,
+    return {"time": time, "v(vdd)": vdd, "v(vref)": vref, "v(v9)": 9.0 + 0 * time, "v(v6)": 6.0 + 0 * time,
             "v(vbias9)": vbias9, "v(vbias6)": vbias6, "v(out)": 0 * time}
 
 
-def test_vref_first_takes_the_worst_settle_of_each_rise(tmp_path):
-    write(tmp_path / "vref_first.raw", vref_first_vectors(settle_late=3e-6))
+def test_supply_order_takes_the_worst_settle_of_each_rise(tmp_path):
+    write(tmp_path / "supply_order.raw", supply_order_vectors(settle_late=3e-6))
     deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
-    lines = post.vref_first(tmp_path)
+    lines = post.supply_order(tmp_path)
     result = figures(lines)
     assert result["vbias9_settle_us"] == pytest.approx(4.0, abs=0.02)
     assert result["vbias6_settle_us"] == pytest.approx(9.0, abs=0.02)
-    assert sum("VDD up at" in line for line in lines) == 4
+    assert sum("supplies up at" in line for line in lines) == 6
 
 
-def test_vref_first_refuses_a_settle_at_the_end_of_its_window(tmp_path):
-    write(tmp_path / "vref_first.raw", vref_first_vectors(settle_late=28e-6))
+def test_supply_order_refuses_a_settle_at_the_end_of_its_window(tmp_path):
+    write(tmp_path / "supply_order.raw", supply_order_vectors(settle_late=28e-6))
     deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
-    with pytest.raises(ValueError, match="vbias6 is not shown settled after VDD came up at 45"):
-        post.vref_first(tmp_path)
+    with pytest.raises(ValueError, match="vbias6 is not shown settled after the supplies came up at 65"):
+        post.supply_order(tmp_path)
 
 
-def test_vdd_windows_end_at_each_fall():
+def test_supply_windows_start_at_the_later_rise_and_end_at_each_fall():
     time = np.arange(0.0, 10.0)
     vdd = np.array([0, 1.8, 1.8, 1.8, 1.0, 1.0, 1.8, 1.8, 1.8, 1.8])
-    assert post.vdd_windows(time, vdd) == [(1.0, 3.0), (6.0, 9.0)]
+    vref = np.array([0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 0, 1.2])
+    assert post.supply_windows(time, [vdd, vref]) == [(2.0, 3.0), (6.0, 7.0), (9.0, 9.0)]
 
 
-def test_vdd_windows_need_a_rise():
+def test_supply_windows_need_a_rise():
     with pytest.raises(ValueError, match="must start below"):
-        post.vdd_windows(np.arange(3.0), np.array([1.8, 1.8, 1.8]))
+        post.supply_windows(np.arange(3.0), [np.array([1.8, 1.8, 1.8])])

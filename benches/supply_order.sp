@@ -1,9 +1,9 @@
-vref_first: rails and vref up, VDD ramps in 20 us, dips, goes, then ramps in 1 ms
+supply_order: vref before VDD on 20 us and 1 ms ramps, a dip and a removal of VDD, then vref after VDD
 .include ../spice/lulad.spice
-.include ../build/soa/vref_first.save
+.include ../build/soa/supply_order.save
 
-* vref is present before VDD at every ramp, and rst_n is held low with no clock throughout
-.param tup=20u tdip=70u tlow=1.3 toff=110u tslow=130u tend=1160u
+* rst_n is held low with no clock throughout
+.param tup=20u tdip=70u tlow=1.3 toff=110u tslow=130u tgone=1160u tback=1190u tlate=1220u tend=1370u
 
 * rails ramp in 10 us and settle, vref follows, then VDD
 * VDD comes up in 20 us, dips to 1.3 V for 10 us, falls to 0 V for 19 us and comes back in 1 ms
@@ -12,7 +12,10 @@ vvdd vdd 0 pwl(0 0 {tup} 0 {tup + 20u} {vdd} {tdip} {vdd} {tdip + 1u} {tlow} {td
 vv3 v3 0 pwl(0 0 10u {v3})
 vv6 v6 0 pwl(0 0 10u {v6})
 vv9 v9 0 pwl(0 0 10u {v9})
-vvref vref_source 0 pwl(0 0 10u 0 11u {vref})
+
+* then vref goes with VDD up, and returns in 1 us, and again in 100 us
+vvref vref_source 0 pwl(0 0 10u 0 11u {vref} {tgone} {vref} {tgone + 1u} 0 {tback} 0 {tback + 1u} {vref}
++ {tlate} {vref} {tlate + 1u} 0 {tlate + 20u} 0 {tlate + 120u} {vref})
 rref vref_source vref 1k
 
 * host pins low
@@ -41,6 +44,6 @@ cpiezo piezo 0 68p
 .control
 run
 set filetype=binary
-write vref_first.raw
+write supply_order.raw
 .endc
 .end
