@@ -64,7 +64,7 @@ A change runs three clock edges. The first releases the old level's on-driver an
 Power-up, reset and trim
 ------------------------
 
-rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released. VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start at their rails and approach their targets from below. They settle within 20 us of the later supply, and a level command must wait for that. When VDD falls below about 1.49 V the sinks are dropped again, vbias returns towards its rail and S9 and S6 cannot be turned on, and the biases recover within 20 us of VDD returning.
+rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released. VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
 
 Both biases are set by one 5-bit code from a resistor ratio. The code covers -7.0% to +6.5% around code 16 in steps of about 0.43% (19 mV on 4.5 V). The production trim reads v9 - vbias9 at 27 C and chooses the code closest to 4.5 V. Every code is safe for the oxide in steady state: code 31 gives at most 4.96 V between v9 and vbias9, on the 30 simulated dies of the sign-off run at the typical corner and on the 200 dies of doc/mismatch.rst.
 

@@ -111,8 +111,9 @@ def supply_order(folder):
     return lines + soa_lines(folder, vectors)
 
 
-def supply_windows(time, supplies, share=0.999):
-    """[(start, stop)] of each stretch with every supply at its full value, from the later rise to the next fall."""
+def supply_windows(time, supplies, share=0.99):
+    """[(start, stop)] of each stretch with every supply at its full value, from the later rise to the next fall.
+    Full is within 1%, so that a few millivolts coupled onto vref through its source resistance end no window."""
     full = np.logical_and.reduce([volts >= share * float(np.max(volts)) for volts in supplies])
     edges = np.flatnonzero(np.diff(full.astype(int))) + 1
     rises = [int(index) for index in edges if full[index]]

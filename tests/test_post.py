@@ -266,7 +266,7 @@ def supply_order_vectors(settle_late=0.0):
     vdd = np.interp(time, [0, 8e-6, 10e-6, 40e-6, 41e-6, 44e-6, 45e-6, 100e-6], [0, 0, 1.8, 1.8, 1.3, 1.3, 1.8, 1.8])
     vref = np.interp(time, [0, 5e-6, 6e-6, 60e-6, 61e-6, 64e-6, 65e-6, 100e-6], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
     vbias9, vbias6 = 9.0 + 0 * time, 6.0 + 0 * time
-    for rise, stop in ((10e-6, 40e-6), (45e-6, 60e-6), (65e-6, 100e-6)):
+    for rise, stop in ((10e-6, 41e-6), (45e-6, 61e-6), (65e-6, 100e-6)):
         inside = (time >= rise) & (time <= stop)
         vbias9[inside] = np.where(time[inside] < rise + 4e-6, 9.0, 4.5)
         late = settle_late if rise > 60e-6 else 0.0
@@ -280,15 +280,16 @@ def test_supply_order_takes_the_worst_settle_of_each_rise(tmp_path):
     deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
     lines = post.supply_order(tmp_path)
     result = figures(lines)
-    assert result["vbias9_settle_us"] == pytest.approx(4.0, abs=0.02)
-    assert result["vbias6_settle_us"] == pytest.approx(9.0, abs=0.02)
+    # each window opens at 99% of the later supply, so the 1 us returns open 36 and 10 ns early
+    assert result["vbias9_settle_us"] == pytest.approx(4.036, abs=0.002)
+    assert result["vbias6_settle_us"] == pytest.approx(9.010, abs=0.002)
     assert sum("supplies up at" in line for line in lines) == 6
 
 
 def test_supply_order_refuses_a_settle_at_the_end_of_its_window(tmp_path):
     write(tmp_path / "supply_order.raw", supply_order_vectors(settle_late=28e-6))
     deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
-    with pytest.raises(ValueError, match="vbias6 is not shown settled after the supplies came up at 65"):
+    with pytest.raises(ValueError, match="vbias6 is not shown settled after the supplies came up at 64.990 us"):
         post.supply_order(tmp_path)
 
 
