@@ -94,9 +94,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - C1
      - With the rails up and VDD ramped in 1 us, the converter slews after its tail line charges, every copy carries the Miller current, and rail - vbias9 reached 6.03 V (ff, 27 C, VDD 1.62 V, rails +5%). The capacitor on the cascode gate line only delays the sinks.
      - blocks SOA for fast VDD ramps
-     - Open. A smaller tail and Miller capacitor (attempt 1) slowed the start or let fb overshoot. A soft start on the reference (attempt 2) was rejected by its review (R3). Holding the sinks off until VDD is above a lockout and the converter regulates (attempt 3) bounded the scratch peak at 5.06 V and waits for its review. doc/failures.rst records all three.
-     - Project bench vdd_fast (rails up, VDD in 1 us, rst_n after it, then 0-9-0) with rows vdd_fast_vgs, _vds and _vgd at every corner, and the same bench at eight crossings (make crossings).
-     - missed, 5.97 V at tt (pending); 5.56 to 6.14 V at seven crossings
+     - lulad_sinkgate holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart clears it (attempt 3, reviewed twice before it was built, R4 and R5). Attempts 1 and 2 and the failures of the first cut are in doc/failures.rst.
+     - Project bench vdd_fast (rails up, VDD in 1 us, rst_n after it, then 0-9-0 after the settle window) and supply_order (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD), each with |Vgs|, |Vds| and |Vgd| rows at every corner, and both at eight crossings (make crossings).
+     - STATE_C1
    * - C2
      - m3u and the inner nodes of the M6d limiter were held only by 5 fF wire-load estimates while their switch was off, so XL3 saw 5.26 V in rails_first at ff.
      - degrades SOA margin
@@ -142,9 +142,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3.4
      - With vref present before VDD and a VDD ramp of 20 us to 1 ms, or a dip below 1.45 V, the OTA loses headroom, the copies run high and rail - vbias9 reached 8.65 V (tt, 27 C, whole circuit, scratch).
      - blocks SOA with vref before VDD
-     - Open. Attempt 3's lockout answers it in scratch (4.62 V). The datasheet asks for vref derived from VDD or applied after it.
-     - A bench with vref present from time 0 and VDD ramps of 1 us to 1 ms and dips is not built yet.
-     - open (pending)
+     - The sink gate's lockout holds the sinks while VDD is low (attempt 3). On the design before it, the supply_order bench's first form gave 8.29 V at tt_27C_1v80 on the schematic.
+     - supply_order at every corner and at the crossings.
+     - STATE_R34
    * - R3.5
      - The scratch figures of attempt 2 were taken without signoff's compatibility mode and with nominal passives at ss and ff.
      - cosmetic
@@ -155,13 +155,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - With vref present before VDD and a slow VDD ramp (100 us to 1 ms), the first cut of the sink gate released the sinks while the OTA lacked headroom, and v9 - vbias9 reached 7.86 V at ss_n40C_1v62 (1 ms) and 7.87 V at sf, -40 C (100 us). Its lockout failed towards release below about 1.5 V, and its regulation sense opened on over-current.
      - blocks SOA with vref before VDD
      - The lockout's mirror sits on the divider side, so a starved comparator holds the sinks. Release needs a window on M1's share of the tail and sets a latch.
-     - vref_first (20 us and 1 ms ramps, a dip, vref first) at every corner and at the crossings; the reviewer's decks rerun on the revised cell.
+     - supply_order (20 us and 1 ms ramps, a dip, vref first) at every corner and at the crossings; the reviewer's decks rerun on the revised cell.
      - STATE_R41
    * - R4.2
      - VDD dips to 1.45 V at sf, -40 C re-released the sinks of the first cut (7.87 V), and a dip to 1.3 V gave 5.31 V on recovery.
      - blocks SOA on a brown-out
      - As R4.1. The window keeps the sinks held while fb runs above vref on recovery.
-     - vref_first (dip to 1.3 V); the reviewer's dip decks rerun on the revised cell (4.84 V at code 31).
+     - supply_order (dip to 1.3 V); the reviewer's dip decks rerun on the revised cell (4.84 V at code 31).
      - STATE_R42
    * - R4.3
      - 50 mV of 1 MHz ripple on VDD at 1.62 V and -40 C chopped the first cut's sinks every cycle (v9 - vbias9 down to 2.2 V), and 2 us droops of 50 to 100 mV dropped them.
@@ -185,7 +185,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The first cut's default state at low VDD leaned towards release.
      - root of R4.1
      - The latch is set only through the lockout, the running converter and the window, and MIM capacitors bring hold and the over-current node up with VDD.
-     - vdd_fast, vref_first, rails_first.
+     - vdd_fast, supply_order, rails_first.
      - STATE_R46
    * - R4.7
      - VDD first, rails last, code 31, ss, 105 C, VDD 1.62 V, res and cap low: 5.44 V on xshift6u.xup2 (5.52 V in a chain run). The design before the sink gate gave the same.

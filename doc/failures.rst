@@ -25,7 +25,7 @@ Power-up overshoot of rail - vbias
    In scratch transients of the bias chain, rail - vbias reached 5.89 V (rails and VDD together, ss), 5.72 V (rails first) and 5.55 V (VDD first). Two causes were found. While the converter starts, ia runs about 50% high for about 2 us, so A dips to rail - 6.0 V at ss. When the rails ramp with the sinks already on, ib cannot slew G fast enough and the string's capacitance to the substrate holds A back. Fix: ib is ia/16, a 1.4 pF MIM capacitor on the cascode gate line (ncas) holds the ia and ib cascodes off for a few us after the converter starts, and the R2 string sits over an n-well tied to its rail, so its parasitic capacitance carries A with a rail ramp. The scratch peak fell to 5.13 V at worst (VDD first, ff). The capacitor acts as a delay, so a VDD ramp faster than about 3 us still overshoots (5.74 V at tt for 1 us, in scratch).
 
 Overshoot of rail - vbias on a fast VDD ramp
-   With the rails up and VDD ramped in 1 us (rails +5%, VDD 1.62 V), rail - vbias9 reached 6.04 V at tt and 27 C in a scratch transient of the bias chain, and the vdd_fast bench gave 5.72 V of |Vgs| on xshift9.xcl2 at tt_27C_1v80 on the schematic, and 5.97 V with the core extracted. The converter waits about 4 us for the nbias line, and with it the OTA tail, to charge while the start-up branch holds fb near 0.7 V. It then slews fb to vref, and while it slews the master carries the Miller capacitor's current on top of the R1 current. Every copy of pg follows, so ia, ib, ic and the tail run up to about 50% high. The capacitor on the cascode gate line only delayed the sinks, so a fast ramp outran it. With vref present before VDD the same copies ran high whenever the OTA lacked headroom (a slow VDD ramp or a dip below 1.45 V), and rail - vbias9 reached 8.29 V in the vref_first bench. Three attempts are recorded below, and the third is built.
+   With the rails up and VDD ramped in 1 us (rails +5%, VDD 1.62 V), rail - vbias9 reached 6.04 V at tt and 27 C in a scratch transient of the bias chain, and the vdd_fast bench gave 5.72 V of |Vgs| on xshift9.xcl2 at tt_27C_1v80 on the schematic, and 5.97 V with the core extracted. The converter waits about 4 us for the nbias line, and with it the OTA tail, to charge while the start-up branch holds fb near 0.7 V. It then slews fb to vref, and while it slews the master carries the Miller capacitor's current on top of the R1 current. Every copy of pg follows, so ia, ib, ic and the tail run up to about 50% high. The capacitor on the cascode gate line only delayed the sinks, so a fast ramp outran it. With vref present before VDD the same copies ran high whenever the OTA lacked headroom (a slow VDD ramp or a dip below 1.45 V), and rail - vbias9 reached 8.29 V in the first form of the supply_order bench (tt_27C_1v80, schematic). Three attempts are recorded below, and the third is built.
 
 Attempt 1 against the fast-ramp overshoot: smaller tail and Miller capacitor
    The Miller current during slewing is at most the OTA tail, so the tail was cut to one or two sink units. With Cc kept at 5 pF the scratch peak fell to 4.97 V, but fb slewed at tail/Cc and the converter took 22 us to start (converter_start allows 10 us). With Cc cut to 1.25 to 2.45 pF to keep the start fast, fb overshot by 8 to 11% and the peak stayed between 5.1 and 5.3 V. Rejected.
