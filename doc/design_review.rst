@@ -96,19 +96,19 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - blocks SOA for fast VDD ramps
      - lulad_sinkgate holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart clears it (attempt 3, reviewed twice before it was built, R4 and R5). Attempts 1 and 2 and the failures of the first cut are in doc/failures.rst.
      - Project bench vdd_fast (rails up, VDD in 1 us, rst_n after it, then 0-9-0 after the settle window) and supply_order (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD), each with |Vgs|, |Vds| and |Vgd| rows at every corner, and both at eight crossings (make crossings).
-     - STATE_C1
+     - met: vdd_fast |Vgs| 4.73 V (ff), supply_order 4.88 V (ff); at the crossings at most 4.74 and 4.87 V
    * - C2
      - m3u and the inner nodes of the M6d limiter were held only by 5 fF wire-load estimates while their switch was off, so XL3 saw 5.26 V in rails_first at ff.
      - degrades SOA margin
      - NMOS devices gated by p3u and p6d hold m3u and the limiter's inner nodes at vbias6 while S3 and S6 are not commanded on.
      - rails_first and vdd_absent at every corner and at the crossings.
-     - met, 4.90 V in rails_first; but see C1 for rails_first at one crossing
+     - met, 4.61 V in rails_first (tt)
    * - C3
      - The shifter bench fed vbias9 and vbias6 from ideal sources.
      - shifter_delay not measured as specified
      - The shifter bench biases both domains from the converter, the mirror and both rail generators at code 16, and fails unless the operating point is the converter's on state at the first edge.
      - shifter.delay_ns in both configurations, and shifter_delay_mismatch on 30 dies.
-     - met, 6.04 ns (ss), 4.73 ns over 30 dies
+     - met, 6.04 ns (ss), 4.71 ns over 30 dies
    * - C4
      - lulad/post.py had no tests of its own.
      - degrades trust in the whole-circuit figures
@@ -119,7 +119,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Nothing showed that reltol 1e-4 is converged for the clocked whole circuit.
      - degrades trust in every clocked figure
      - The drive bench was run at tt_27C_1v80 with reltol 1e-5 outside CI (make reltol).
-     - The record in the README: settle 516.2 against 516.0 ns, summed power 226.8 uW in both, |Vgs| 4.60 against 4.59 V.
+     - The record in the README: settle 516.2 against 516.0 ns, summed power 230.2 uW in both, |Vgs| 4.60 against 4.59 V.
      - met
    * - R3.1
      - The soft start of attempt 2 still let rail - vbias9 reach 5.60 V (code 16) and 5.86 V (code 31) at ff, 105 C, VDD 1.62 V with res and cap low, because its ramp is spent while the tail line charges.
@@ -144,7 +144,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - blocks SOA with vref before VDD
      - The sink gate's lockout holds the sinks while VDD is low (attempt 3). On the design before it, the supply_order bench's first form gave 8.29 V at tt_27C_1v80 on the schematic.
      - supply_order at every corner and at the crossings.
-     - STATE_R34
+     - met, supply_order 4.88 V (ff)
    * - R3.5
      - The scratch figures of attempt 2 were taken without signoff's compatibility mode and with nominal passives at ss and ff.
      - cosmetic
@@ -156,13 +156,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - blocks SOA with vref before VDD
      - The lockout's mirror sits on the divider side, so a starved comparator holds the sinks. Release needs a window on M1's share of the tail and sets a latch.
      - supply_order (20 us and 1 ms ramps, a dip, vref first) at every corner and at the crossings; the reviewer's decks rerun on the revised cell.
-     - STATE_R41
+     - met, supply_order 4.88 V (ff), settle 15.6 and 16.3 us (ss)
    * - R4.2
      - VDD dips to 1.45 V at sf, -40 C re-released the sinks of the first cut (7.87 V), and a dip to 1.3 V gave 5.31 V on recovery.
      - blocks SOA on a brown-out
      - As R4.1. The window keeps the sinks held while fb runs above vref on recovery.
      - supply_order (dip to 1.3 V); the reviewer's dip decks rerun on the revised cell (4.84 V at code 31).
-     - STATE_R42
+     - met, supply_order (dip to 1.3 V) at every corner
    * - R4.3
      - 50 mV of 1 MHz ripple on VDD at 1.62 V and -40 C chopped the first cut's sinks every cycle (v9 - vbias9 down to 2.2 V), and 2 us droops of 50 to 100 mV dropped them.
      - degrades function
@@ -174,7 +174,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - degrades margin
      - The clearing NMOS is 30 um long instead of 20 um, so release comes at about a quarter of the tail, half of M1's regulated share.
      - trim_bias9_mismatch and the 200-die trim run; the vbias settle rows.
-     - STATE_R44
+     - met, trim on 30 dies and on 200 dies (doc/mismatch.rst)
    * - R4.5
      - Rail - vbias overshoots its settled value by about 0.24 V after release, so a top die at code 31 would reach about 5.2 V.
      - holds, margin reduced
@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - root of R4.1
      - The latch is set only through the lockout, the running converter and the window, and MIM capacitors bring hold and the over-current node up with VDD.
      - vdd_fast, supply_order, rails_first.
-     - STATE_R46
+     - met, vdd_fast 4.73 V (ff)
    * - R4.7
      - VDD first, rails last, code 31, ss, 105 C, VDD 1.62 V, res and cap low: 5.44 V on xshift6u.xup2 (5.52 V in a chain run). The design before the sink gate gave the same.
      - degrades margin, predates the change
@@ -204,7 +204,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - holds
      - None needed.
      - loop, startup, rails_first, vdd_first, vdd_absent and drive at every corner.
-     - STATE_R49
+     - met: phase margin 63.0 deg and gain margin 16.0 dB (ff), start 3.48 us (ss), settle 11.0 us (rails first, ss), quiescent 81.3 uW
    * - R4.10
      - Lockout thresholds of the first cut in slow sweeps: drop at 1.49 to 1.51 V and release at 1.53 to 1.54 V at five corners, at least 79 mV below 1.62 V; sf, -40 C failed (R4.1).
      - holds except at sf
@@ -228,13 +228,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - blocks SOA with vref after VDD
      - A threshold NMOS on vref marks vref present and is a condition of release, and e is cleared unless vref is present, the lockout passes and the start-up branch is idle.
      - supply_order (vref removed and restored in 1 us and in 100 us with VDD up) at every corner and at the crossings; the reviewer's decks rerun (4.86 to 4.92 V).
-     - STATE_R51
+     - met, supply_order 4.88 V (ff)
    * - R5.2
      - With vref held at 0 V the revised cell chopped the sinks (released 20 to 85% of the time).
      - degrades, sinks released out of regulation
      - As R5.1.
      - supply_order; the reviewer's 1 ms vref ramps rerun (one release each).
-     - STATE_R52
+     - met, supply_order
    * - R5.3
      - A slow VDD sweep to 1.3 V at sf, -40 C: the converter leaves regulation (9.6 mV of error) just before the lockout drops at 1.523 V, and the hysteresis there is only 20 mV.
      - holds, no margin at sf, -40 C
@@ -276,10 +276,10 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - holds
      - None.
      - the rails_first and vdd_first settle rows.
-     - STATE_R59
+     - met, 10.5 and 11.0 us (rails first, ss)
    * - R5.10
      - The sink gate draws about 1.6 uA from VDD once released (about 3 uW).
      - holds
      - None.
      - quiescent.
-     - STATE_R510
+     - met, quiescent 81.3 uW against 77.9 uW before

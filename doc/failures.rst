@@ -34,7 +34,7 @@ Attempt 2 against the fast-ramp overshoot: soft start on the reference
    An RC of about 3.2 us (1 Mohm of res_high_po, 3.2 pF of MIM) between vref and the OTA, discharged while VDD is absent, so that the copies approach their final current from below when tau is at least Cc R1. Scratch runs at tt, ss and ff at 27 C gave 4.6 V peaks. The review of the change, run before it was built, found it fails at ff, 105 C, VDD 1.62 V with res and cap low (5.60 V at code 16, 5.86 V at code 31), because the ramp is used up while the tail line charges, and that the converter_start row cannot hold at the same time (11.2 us at tt_27C_1v80, 15.6 us at ss_n40C_1v62 in the startup bench with the cell added). Not built.
 
 Attempt 3 against the fast-ramp overshoot: sinks held off until the converter regulates (built)
-   lulad_sinkgate holds the ia and ib cascodes of both generators off, by turning off the cascode bias copy in the mirror and grounding ncas, until VDD is above an undervoltage lockout set by a resistor ratio against vref and a copy of the OTA's M1 current shows that fb has reached vref. The sinks are then released into a settled converter and rail - vbias approaches its target from below. The converter gained ports d1 and su, the mirror gained nbias, ncas and hold and lost the capacitor on ncas. The cost is a slower vbias settle after the later supply (about 11 us at ss_n40C_1v62 in rails_first, against 4.75 us before), so rails_first now runs to 45 us and vdd_fast commands its 0-9-0 after the 20 us settle window.
+   lulad_sinkgate holds the ia and ib cascodes of both generators off, by turning off the cascode bias copy in the mirror and grounding ncas, until vref is present, VDD is above an undervoltage lockout set by a resistor ratio against vref, and a copy of the OTA's M1 current shows that fb has reached vref. The release is then latched until the lockout or a restart of the start-up branch clears it. The sinks are released into a settled converter and rail - vbias approaches its target from below. Its first cut and its revision were each reviewed before they were merged, and the failures those reviews found are the three notes below. The converter gained ports d1 and su, the mirror gained nbias, ncas and hold and lost the capacitor on ncas. The cost is a slower vbias settle after the later supply (about 11 us at ss_n40C_1v62 in rails_first, against 4.75 us before), so rails_first now runs to 45 us and vdd_fast commands its 0-9-0 after the 20 us settle window.
 
 First cut of the sink gate: released out of regulation
    The review of the first cut of lulad_sinkgate, run before its layout changes were built, found two failures and a false hold (doc/design_review.rst, R4.1 to R4.3). With vref present before a slow VDD ramp, v9 - vbias9 reached 7.86 V at ss_n40C_1v62 (1 ms ramp) and 7.87 V at sf, -40 C (100 us ramp), and a dip of VDD to 1.45 V at sf re-released the sinks. The lockout's PMOS mirror sat on its output side, so at low VDD the mirror lost headroom and the output fell towards release. The regulation sense also opened on over-current, because with the OTA out of headroom M1 still carries its share. Separately, 50 mV of 1 MHz ripple on VDD at 1.62 V and -40 C swung fb enough to chop the sinks on and off every cycle. Fix: the mirror moved to the divider side, so that a starved comparator holds the sinks. Release now needs a window (M1 above about a quarter and below about four fifths of the tail) and sets a latch that only the lockout or a restart of the start-up branch clears, so ripple and brief over-current do nothing once the sinks are released. The reviewer's failing decks gave 4.55 to 4.84 V with the revised cell, with no false hold under the ripple.

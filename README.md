@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree (`make test`, then `signoff run` on signoff/lulad.toml, verdict SIGNOFF OPEN, and on signoff/lulad_core.toml, verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block from its schematic with estimated wire loads. The model is not built. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit a535f37 (`make test`, then `signoff run` on signoff/lulad.toml, verdict SIGNOFF OPEN, and on signoff/lulad_core.toml, verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. The model is not built. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -25,42 +25,45 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | step_settle, drive.settle_ns | at most 1000 ns | 573 ns | ff |
 | shifter_delay, shifter.delay_ns | at most 25 ns | 6.04 ns | ss |
 | soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.51 / 9.51 V | ss, ff |
-| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.90 / 9.45 / 9.46 V | tt, ff |
-| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.10 / 9.45 / 9.45 V | ff |
+| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.61 / 9.45 / 9.52 V | tt, ff |
+| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.11 / 9.45 / 9.45 V | ff |
 | trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
 | trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.470 to 4.519 V | ss, ff |
-| trim_bias9_mismatch | 4.2 to 4.8 V | 4.487 to 4.511 V | 30 dies |
-| trim_bias6_mismatch | 4.2 to 4.8 V | 4.371 to 4.562 V | 30 dies |
-| vbias9 / vbias6 settle, rails first | at most 20 us | 3.90 / 4.75 us | ss |
-| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.26 / 3.59 us | ss |
-| quiescent, drive.quiescent_uw | at most 120 uW | 77.9 uW | tt (level 3) |
-| drive_power, drive.power_uw | at most 450 uW | 227 uW | tt |
-| converter_phase_margin | at least 45 deg | 64.2 deg | ff |
-| converter_gain_margin | at least 10 dB | 15.7 dB | ff |
-| converter_start, startup.start_us | at most 10 us | 2.87 us | ss |
+| trim_bias9_mismatch | 4.2 to 4.8 V | 4.488 to 4.515 V | 30 dies |
+| trim_bias6_mismatch | 4.2 to 4.8 V | 4.456 to 4.566 V | 30 dies |
+| vbias9 / vbias6 settle, rails first | at most 20 us | 10.5 / 11.0 us | ss |
+| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.33 / 3.50 us | ss |
+| quiescent, drive.quiescent_uw | at most 120 uW | 81.3 uW | tt |
+| drive_power, drive.power_uw | at most 450 uW | 230 uW | tt |
+| converter_phase_margin | at least 45 deg | 63.0 deg | ff |
+| converter_gain_margin | at least 10 dB | 16.0 dB | ff |
+| converter_start, startup.start_us | at most 10 us | 3.48 us | ss |
 
-The rows of lulad_core hold each drawn block alone: fshift_delay 6.05 ns (ss), vtoi_phase_margin 64.2 deg (ff) and mirror_trim_bias6_mismatch 4.371 to 4.562 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block. Both planted faults of lulad_core are caught (a Miller capacitor entered as 16 x 16 um fails vtoi_phase_margin, and a trim bit wired to the wrong source fails LVS).
+The rows of lulad_core hold each drawn block alone: fshift_delay 6.05 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.456 to 4.566 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block. Both planted faults of lulad_core are caught (a Miller capacitor entered as 16 x 16 um fails vtoi_phase_margin, and a trim bit wired to the wrong source fails LVS).
 
-The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.392 and 4.650 V (sigma 60 mV) and v6 - vbias6 between 4.390 and 4.642 V (sigma 66 mV). Code 31 gives at most 4.957 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst).
+The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.394 and 4.562 V (sigma 43 mV) and v6 - vbias6 between 4.412 and 4.562 V (sigma 38 mV). Code 31 gives at most 4.844 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, which has the same circuit as this one).
 
 The project adds rows of its own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.45 V | ss, ff |
+| vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.46 V | ss, ff |
 | vdd_absent_rail_current | at most 20 uA | 0.143 uA | ff |
-| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.004 V | ff |
-| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.73 ns | tt |
-| vdd_fast_vgs (rails up, VDD in 1 us, then 0-9-0) | at most 5.5 V | **5.97 V, missed** | tt (ff 5.85 V, ss 4.69 V) |
-| vdd_fast_vds / vgd | 10.5 / 10.5 V | 9.52 / 9.51 V | ff |
+| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.005 V | ff |
+| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.71 ns | tt |
+| vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.73 / 9.51 / 9.52 V | ff |
+| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.56 / 9.61 V | ff |
+| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 15.6 / 16.3 us | ss |
 
-vdd_fast_vgs is missed and stands in signoff/pending. With the rails up and VDD ramped in 1 us, the converter slews fb to vref after its tail line has charged, every copy of its master carries the Miller capacitor's current, and rail - vbias9 overshoots. Two fixes failed and a third is proposed (doc/failures.rst). The same overshoot shows at seven of the eight corner crossings in vdd_fast and in rails_first at ff, 27 C, VDD 1.62 V with the rails at +5% (5.63 V), recorded in [doc/corners.rst](doc/corners.rst). Every other row is met at every crossing.
+The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
-A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, same circuit) gave 516.2 ns of settle, 226.8 uW, 77.9 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 226.8 uW, 77.9 uW and 4.59 V at the CI's 1e-4.
+Every row is met at the eight crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 65 runs from commits c5ebd89 to f62282e, which have this circuit and differ only in the supply_order post script; the supply_order run at ff, 105 C, VDD 1.62 V was judged before that change, with its settle windows opened at 99.9% rather than 99% of the later supply). The worst figures there are vdd_fast 4.74 V and supply_order 4.87 V (ff, 105 C, VDD 1.62 V), vdd_first 5.18 V (ff, 105 C, VDD 1.98 V, passives high), and the supply_order settle of 18.3 and 18.8 us at that crossing against its 20 us limit.
+
+A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on this circuit) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
 
 ![The drive bench at tt_27C_1v80: the piezo voltage through 0-3-6-9-6-3-0 and the level command](doc/drive_tt.png)
 
-The rows of the model, the logic bench, the reset test and the flow are open, as are the model's circuit fault and the logic fault. They are listed in [signoff/pending](signoff/pending), which CI prints, with vdd_fast_vgs, the crossing misses and one open review case (vref present before a slow VDD ramp).
+The rows of the model, the logic bench, the reset test and the flow are open, as are the model's circuit fault and the logic fault. They are listed in [signoff/pending](signoff/pending), which CI prints.
 
 ## Drawn blocks
 
@@ -84,7 +87,7 @@ The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang,
 |---|---|
 | `make drive` | builds the netlists, runs the drive bench at tt_27C_1v80 (0-3-6-9-6-3-0 at 80 kHz) and plots the output to build/drive_tt.png |
 | `make test` | builds everything from source (sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
-| `make crossings` | every block's short bench and the power-up benches at eight corner crossings, and drive at one, into doc/corners.rst (outside CI, about 40 minutes with 4 jobs) |
+| `make crossings` | every block's short bench and the power-up benches at eight corner crossings, and drive at one, into doc/corners.rst (outside CI, about an hour with 5 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
@@ -92,7 +95,7 @@ The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang,
 
 ## Run time
 
-The `.ci/run` above took 17.7 minutes of wall time on 8 cores (131 CPU minutes), where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were drive at tt (8.1 minutes), drive at ff (8.0 minutes) and rails_first at ff (7.4 minutes), each within its 10-minute budget.
+The `.ci/run` above took 25.0 minutes for `make test` on 8 cores, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at ff (12.4 minutes) and at tt (12.0 minutes) and rails_first at ff (11.3 minutes), each within its 20-minute budget.
 
 ## Layout of the repository
 
