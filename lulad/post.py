@@ -67,15 +67,23 @@ def drive(folder):
     return lines + soa_lines(folder, vectors)
 
 
+def settle_shown(time, volts, start, refusal):
+    """Seconds from start until volts stays within its final band, which must be entered at least
+    5 us before the data ends, so that the final value is shown and not merely the last sample."""
+    settle = measure.settle_after(time, volts, start)
+    if start + settle > time[-1] - 5e-6:
+        raise ValueError(refusal)
+    return settle
+
+
 def power_up(folder):
     vectors = raw.read(folder / "power_up.raw")
     time = vectors["time"]
     ramp_end = supplies_up(vectors, SUPPLIES)
     lines = [f"supplies up at {ramp_end * 1e6:.3f} us"]
     for name in ("vbias9", "vbias6"):
-        settle = measure.settle_after(time, raw.voltage(vectors, name), ramp_end)
-        if ramp_end + settle > time[-1] - 5e-6:
-            raise ValueError(f"{name} is not shown settled: it entered its final band less than 5 us before the run ended")
+        settle = settle_shown(time, raw.voltage(vectors, name), ramp_end,
+                              f"{name} is not shown settled: it entered its final band less than 5 us before the run ended")
         lines.append(f"{name}_settle_us = {settle * 1e6:.6g}")
     return lines + soa_lines(folder, vectors)
 
@@ -98,13 +106,13 @@ def supply_order(folder):
     vectors = raw.read(folder / "supply_order.raw")
     time = vectors["time"]
     lines = bias_peaks(vectors)
-    worst = {"vbias9": 0.0, "vbias6": 0.0}
+    biases = {name: raw.voltage(vectors, name) for name in ("vbias9", "vbias6")}
+    worst = dict.fromkeys(biases, 0.0)
     for start, stop in supply_windows(time, [raw.voltage(vectors, name) for name in ("vdd", "vref")]):
         kept = (time >= start) & (time <= stop)
-        for name in worst:
-            settle = measure.settle_after(time[kept], raw.voltage(vectors, name)[kept], start)
-            if start + settle > stop - 5e-6:
-                raise ValueError(f"{name} is not shown settled after the supplies came up at {start * 1e6:.3f} us")
+        for name, volts in biases.items():
+            settle = settle_shown(time[kept], volts[kept], start,
+                                  f"{name} is not shown settled after the supplies came up at {start * 1e6:.3f} us")
             lines.append(f"supplies up at {start * 1e6:.3f} us: {name} settled {settle * 1e6:.3f} us later")
             worst[name] = max(worst[name], settle)
     lines += [f"{name}_settle_us = {settle * 1e6:.6g}" for name, settle in worst.items()]
