@@ -95,7 +95,7 @@ rload out piezo 33
 cpiezo piezo 0 68p
 
 .save v(vdd) v(en9) v(off6) v(on6) v(on3) v(g9) v(p6u) v(p6d) v(p3u) v(piezo) v(fb) v(vref) v(v9) v(vbias9) v(v6) v(vbias6)
-.tran 0.5n {t0 + 6*tstep}
+.tran 0.5n {t0 + 6*tstep} 0 5n
 
 .control
 set num_threads=1
