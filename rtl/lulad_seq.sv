@@ -53,10 +53,13 @@ module lulad_seq (
     else held = LEVEL0;
 
   // patterns no sequence makes
+  // An on-driver without both off-drivers of its own rest pattern counts too,
+  // because it leaves the gate of S6 or S3 undriven.
   logic illegal;
 
   assign illegal = (en9 & on6) | (en9 & on3) | (en9 & en0) | (on6 & on3) |
-                   (on6 & en0) | (on3 & en0) | (on6 & off6) | (on3 & off3);
+                   (on6 & en0) | (on3 & en0) | (on6 & off6) | (on3 & off3) |
+                   ((en9 | en0) & ~(off6 & off3)) | (on6 & ~off3) | (on3 & ~off6);
 
   // phase, target and on-drivers
   phase_t     phase;

@@ -1,0 +1,7 @@
+module lulad_seq_tb;
+  initial begin
+    #10;
+    $display("FAIL 10 ns stand-in check");
+    $finish;
+  end
+endmodule

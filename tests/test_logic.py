@@ -1,0 +1,123 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lulad import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def stand_in(folder, case):
+    """A project root holding the real sequencer and a stand-in bench."""
+    (folder / "rtl").mkdir()
+    (folder / "tb").mkdir()
+    shutil.copy(ROOT / "rtl" / "lulad_seq.sv", folder / "rtl" / "lulad_seq.sv")
+    shutil.copy(CASES / f"{case}.sv", folder / "tb" / "lulad_seq_tb.sv")
+    work = folder / "work"
+    work.mkdir()
+    return work
+
+
+def command(folder):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", "lulad.logic"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+# count parsing
+
+def test_count_is_read():
+    assert logic.failure_count("FAIL 10 ns edge 2\nfailures = 7\n", 0) == 7
+
+
+def test_missing_count_fails():
+    with pytest.raises(logic.BenchError, match="0 failure counts"):
+        logic.failure_count("FAIL 10 ns edge 2\n", 0)
+
+
+def test_second_count_fails():
+    with pytest.raises(logic.BenchError, match="2 failure counts"):
+        logic.failure_count("failures = 0\nfailures = 1\n", 0)
+
+
+def test_count_from_failed_run_is_refused():
+    with pytest.raises(logic.BenchError, match="exited with 1"):
+        logic.failure_count("failures = 0\n", 1)
+
+
+def test_count_must_be_whole_line():
+    with pytest.raises(logic.BenchError):
+        logic.failure_count("FAIL failures = 0 expected\n", 0)
+
+
+# runs of stand-in benches
+
+def test_counted_run(tmp_path):
+    work = stand_in(tmp_path, "counted")
+    count, log = logic.run(work, tmp_path)
+    assert count == 3
+    assert "stand-in check" in log
+    assert (work / logic.LOG).read_text() == log
+
+
+def test_uncounted_run_fails(tmp_path):
+    work = stand_in(tmp_path, "uncounted")
+    with pytest.raises(logic.BenchError, match="0 failure counts"):
+        logic.run(work, tmp_path)
+
+
+def test_fatal_run_fails(tmp_path):
+    work = stand_in(tmp_path, "timed_out")
+    with pytest.raises(logic.BenchError, match="vvp exited"):
+        logic.run(work, tmp_path)
+
+
+def test_compile_error_fails(tmp_path):
+    work = stand_in(tmp_path, "broken")
+    with pytest.raises(logic.BenchError, match="iverilog failed"):
+        logic.run(work, tmp_path)
+
+
+def test_missing_bench_fails(tmp_path):
+    work = stand_in(tmp_path, "counted")
+    (tmp_path / "tb" / "lulad_seq_tb.sv").unlink()
+    with pytest.raises(logic.BenchError, match="iverilog failed"):
+        logic.run(work, tmp_path)
+
+
+def test_endless_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RUN_TIMEOUT_S", 1)
+    work = stand_in(tmp_path, "endless")
+    with pytest.raises(logic.BenchError, match="ran past 1 s"):
+        logic.run(work, tmp_path)
+
+
+# exit status of the command
+
+def test_command_prints_count_and_exits_zero_on_failures(tmp_path):
+    stand_in(tmp_path, "counted")
+    run = command(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "failures = 3\n"
+    assert "FAIL 10 ns stand-in check" in run.stderr
+
+
+def test_command_exits_nonzero_without_count(tmp_path):
+    stand_in(tmp_path, "uncounted")
+    run = command(tmp_path)
+    assert run.returncode != 0
+    assert "failures" not in run.stdout
+    assert "0 failure counts" in run.stderr
+
+
+def test_command_exits_nonzero_on_fatal(tmp_path):
+    stand_in(tmp_path, "timed_out")
+    run = command(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
