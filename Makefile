@@ -57,6 +57,12 @@ drive: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80
 	$(PYTHON) -m lulad.plot $(RUN)/drive.raw build/drive_tt.png
 
+# the datasheet's plots in doc/, from the folder of a sign-off run
+.PHONY: plots
+plots: RUN = build/signoff/lulad
+plots:
+	$(PYTHON) -m lulad.figures $(RUN) doc
+
 # long runs outside CI, each recorded in doc/
 crossings: deps build
 	$(PYTHON) -m lulad.crossings 6
