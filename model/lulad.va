@@ -31,22 +31,31 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
     electrical trim0, trim1, trim2, trim3, trim4, out, vbias9, vbias6;
 
     // lag chains: release and engage copies of the four switch selects
-    electrical [1:`STAGES] r0, r3, r6, r9, e0, e3, e6, e9;
+    electrical [1:`STAGES] r0, r3, r6, r9, u0, u3, u6, u9, d0, d3, d6, d9;
 
     // sequencer, in the bench's own timing
     parameter real tclk = 100e-9 from (0:inf);
     parameter real tsample = 50e-9 from [0:inf);
 
-    // switches: driver to conduction, and time constant with the load
+    // switches: driver to conduction and on-resistance, charging the load up or down
     parameter real toff = 5e-9 from [0:inf);
-    parameter real ton0 = 5e-9 from [0:inf);
-    parameter real ton3 = 5e-9 from [0:inf);
-    parameter real ton6 = 5e-9 from [0:inf);
-    parameter real ton9 = 5e-9 from [0:inf);
-    parameter real ron0 = 500 from (0:inf);
-    parameter real ron3 = 500 from (0:inf);
-    parameter real ron6 = 500 from (0:inf);
-    parameter real ron9 = 500 from (0:inf);
+    parameter real ton0_up = 5e-9 from [0:inf);
+    parameter real ton0_down = 5e-9 from [0:inf);
+    parameter real ton3_up = 5e-9 from [0:inf);
+    parameter real ton3_down = 5e-9 from [0:inf);
+    parameter real ton6_up = 5e-9 from [0:inf);
+    parameter real ton6_down = 5e-9 from [0:inf);
+    parameter real ton9_up = 5e-9 from [0:inf);
+    parameter real ton9_down = 5e-9 from [0:inf);
+    parameter real ron0_up = 500 from (0:inf);
+    parameter real ron0_down = 500 from (0:inf);
+    parameter real ron3_up = 500 from (0:inf);
+    parameter real ron3_down = 500 from (0:inf);
+    parameter real ron6_up = 500 from (0:inf);
+    parameter real ron6_down = 500 from (0:inf);
+    parameter real ron9_up = 500 from (0:inf);
+    parameter real ron9_down = 500 from (0:inf);
+    parameter real goff = 1e-12 from [0:inf);
 
     // charge per switch transition, drawn from each supply [C]
     parameter real q0_vdd = 0, q3_vdd = 0, q6_vdd = 0, q9_vdd = 0;
@@ -62,13 +71,14 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
     parameter real bias6_a = 4.5, bias6_b = 0.02, bias6_c = 0;
     parameter real rbias = 1e3 from (0:inf);
 
-    // logic threshold width and select sharpness
+    // logic threshold width, direction sense width and select sharpness
     parameter real vwidth = 0.02 from (0:inf);
+    parameter real vsense = 0.01 from (0:inf);
     parameter real swidth = 0.04 from (0:inf);
 
     real half, b0, b1, code, w0, w3, w6, w9;
-    real trel, t0, t3, t6, t9;
-    real s0, s3, s6, s9, a0, a3, a6, a9;
+    real trel, tu0, tu3, tu6, tu9, td0, td3, td6, td9;
+    real up0, up3, up6, up9, s0, s3, s6, s9, g0, g3, g6, g9, a0, a3, a6, a9;
     real bias9, bias6;
     genvar k;
 
@@ -91,42 +101,68 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
 
         // release on the sampling edge, engage two clocks later
         trel = (tsample + toff) / (`STAGES - 1.0 / 3);
-        t0 = (tsample + 2 * tclk + ton0) / (`STAGES - 1.0 / 3);
-        t3 = (tsample + 2 * tclk + ton3) / (`STAGES - 1.0 / 3);
-        t6 = (tsample + 2 * tclk + ton6) / (`STAGES - 1.0 / 3);
-        t9 = (tsample + 2 * tclk + ton9) / (`STAGES - 1.0 / 3);
+        tu0 = (tsample + 2 * tclk + ton0_up) / (`STAGES - 1.0 / 3);
+        tu3 = (tsample + 2 * tclk + ton3_up) / (`STAGES - 1.0 / 3);
+        tu6 = (tsample + 2 * tclk + ton6_up) / (`STAGES - 1.0 / 3);
+        tu9 = (tsample + 2 * tclk + ton9_up) / (`STAGES - 1.0 / 3);
+        td0 = (tsample + 2 * tclk + ton0_down) / (`STAGES - 1.0 / 3);
+        td3 = (tsample + 2 * tclk + ton3_down) / (`STAGES - 1.0 / 3);
+        td6 = (tsample + 2 * tclk + ton6_down) / (`STAGES - 1.0 / 3);
+        td9 = (tsample + 2 * tclk + ton9_down) / (`STAGES - 1.0 / 3);
 
         // lag chains
         I(r0[1]) <+ V(r0[1]) - w0 + trel * ddt(V(r0[1]));
         I(r3[1]) <+ V(r3[1]) - w3 + trel * ddt(V(r3[1]));
         I(r6[1]) <+ V(r6[1]) - w6 + trel * ddt(V(r6[1]));
         I(r9[1]) <+ V(r9[1]) - w9 + trel * ddt(V(r9[1]));
-        I(e0[1]) <+ V(e0[1]) - w0 + t0 * ddt(V(e0[1]));
-        I(e3[1]) <+ V(e3[1]) - w3 + t3 * ddt(V(e3[1]));
-        I(e6[1]) <+ V(e6[1]) - w6 + t6 * ddt(V(e6[1]));
-        I(e9[1]) <+ V(e9[1]) - w9 + t9 * ddt(V(e9[1]));
+        I(u0[1]) <+ V(u0[1]) - w0 + tu0 * ddt(V(u0[1]));
+        I(u3[1]) <+ V(u3[1]) - w3 + tu3 * ddt(V(u3[1]));
+        I(u6[1]) <+ V(u6[1]) - w6 + tu6 * ddt(V(u6[1]));
+        I(u9[1]) <+ V(u9[1]) - w9 + tu9 * ddt(V(u9[1]));
+        I(d0[1]) <+ V(d0[1]) - w0 + td0 * ddt(V(d0[1]));
+        I(d3[1]) <+ V(d3[1]) - w3 + td3 * ddt(V(d3[1]));
+        I(d6[1]) <+ V(d6[1]) - w6 + td6 * ddt(V(d6[1]));
+        I(d9[1]) <+ V(d9[1]) - w9 + td9 * ddt(V(d9[1]));
         for (k = 2; k <= `STAGES; k = k + 1) begin
             I(r0[k]) <+ V(r0[k]) - V(r0[k - 1]) + trel * ddt(V(r0[k]));
             I(r3[k]) <+ V(r3[k]) - V(r3[k - 1]) + trel * ddt(V(r3[k]));
             I(r6[k]) <+ V(r6[k]) - V(r6[k - 1]) + trel * ddt(V(r6[k]));
             I(r9[k]) <+ V(r9[k]) - V(r9[k - 1]) + trel * ddt(V(r9[k]));
-            I(e0[k]) <+ V(e0[k]) - V(e0[k - 1]) + t0 * ddt(V(e0[k]));
-            I(e3[k]) <+ V(e3[k]) - V(e3[k - 1]) + t3 * ddt(V(e3[k]));
-            I(e6[k]) <+ V(e6[k]) - V(e6[k - 1]) + t6 * ddt(V(e6[k]));
-            I(e9[k]) <+ V(e9[k]) - V(e9[k - 1]) + t9 * ddt(V(e9[k]));
+            I(u0[k]) <+ V(u0[k]) - V(u0[k - 1]) + tu0 * ddt(V(u0[k]));
+            I(u3[k]) <+ V(u3[k]) - V(u3[k - 1]) + tu3 * ddt(V(u3[k]));
+            I(u6[k]) <+ V(u6[k]) - V(u6[k - 1]) + tu6 * ddt(V(u6[k]));
+            I(u9[k]) <+ V(u9[k]) - V(u9[k - 1]) + tu9 * ddt(V(u9[k]));
+            I(d0[k]) <+ V(d0[k]) - V(d0[k - 1]) + td0 * ddt(V(d0[k]));
+            I(d3[k]) <+ V(d3[k]) - V(d3[k - 1]) + td3 * ddt(V(d3[k]));
+            I(d6[k]) <+ V(d6[k]) - V(d6[k - 1]) + td6 * ddt(V(d6[k]));
+            I(d9[k]) <+ V(d9[k]) - V(d9[k - 1]) + td9 * ddt(V(d9[k]));
         end
 
-        // a switch conducts once engaged and until released: break before make
-        s0 = logic(V(e0[`STAGES]), 0.5, swidth) * logic(V(r0[`STAGES]), 0.5, swidth);
-        s3 = logic(V(e3[`STAGES]), 0.5, swidth) * logic(V(r3[`STAGES]), 0.5, swidth);
-        s6 = logic(V(e6[`STAGES]), 0.5, swidth) * logic(V(r6[`STAGES]), 0.5, swidth);
-        s9 = logic(V(e9[`STAGES]), 0.5, swidth) * logic(V(r9[`STAGES]), 0.5, swidth);
+        // charging up while out lies below the switch's rail, down while above
+        up0 = logic(V(vss, out), 0, vsense);
+        up3 = logic(V(v3, out), 0, vsense);
+        up6 = logic(V(v6, out), 0, vsense);
+        up9 = logic(V(v9, out), 0, vsense);
 
-        // output switches
-        I(vss, out) <+ s0 * V(vss, out) / ron0;
-        I(v3, out) <+ s3 * V(v3, out) / ron3;
-        I(v6, out) <+ s6 * V(v6, out) / ron6;
-        I(v9, out) <+ s9 * V(v9, out) / ron9;
+        // a switch conducts once engaged and until released: break before make
+        s0 = logic(V(r0[`STAGES]), 0.5, swidth)
+           * (up0 * logic(V(u0[`STAGES]), 0.5, swidth) + (1 - up0) * logic(V(d0[`STAGES]), 0.5, swidth));
+        s3 = logic(V(r3[`STAGES]), 0.5, swidth)
+           * (up3 * logic(V(u3[`STAGES]), 0.5, swidth) + (1 - up3) * logic(V(d3[`STAGES]), 0.5, swidth));
+        s6 = logic(V(r6[`STAGES]), 0.5, swidth)
+           * (up6 * logic(V(u6[`STAGES]), 0.5, swidth) + (1 - up6) * logic(V(d6[`STAGES]), 0.5, swidth));
+        s9 = logic(V(r9[`STAGES]), 0.5, swidth)
+           * (up9 * logic(V(u9[`STAGES]), 0.5, swidth) + (1 - up9) * logic(V(d9[`STAGES]), 0.5, swidth));
+        g0 = s0 * (up0 / ron0_up + (1 - up0) / ron0_down);
+        g3 = s3 * (up3 / ron3_up + (1 - up3) / ron3_down);
+        g6 = s6 * (up6 / ron6_up + (1 - up6) / ron6_down);
+        g9 = s9 * (up9 / ron9_up + (1 - up9) / ron9_down);
+
+        // output switches, with a leak that keeps out defined while all are off
+        I(vss, out) <+ (g0 + goff) * V(vss, out);
+        I(v3, out) <+ (g3 + goff) * V(v3, out);
+        I(v6, out) <+ (g6 + goff) * V(v6, out);
+        I(v9, out) <+ (g9 + goff) * V(v9, out);
 
         // transition charge, each edge of a switch once
         a0 = abs(ddt(s0));
