@@ -8,8 +8,9 @@ MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
 CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
 SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
+ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 
-.PHONY: all deps build seq gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
+.PHONY: all deps build seq flow gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
 
 # keep the layouts and extractions that the sign-off reads
 .SECONDARY:
@@ -19,7 +20,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: seq netlists $(SAVES)
+build: seq flow netlists $(SAVES)
 
 seq: build/seq/lulad_seq.spice
 
@@ -43,6 +44,12 @@ pictures: $(GDS)
 
 build/seq/lulad_seq.spice: rtl/lulad_seq.sv rtl/synth.sh
 	bash rtl/synth.sh build/seq
+
+# the sequencer placed and routed by the kit's stock ORFS flow, about two minutes
+flow: $(ROUTED)
+
+$(ROUTED): rtl/lulad_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc
+	bash flow/run.sh
 
 # every MOS terminal of a whole-circuit bench, for the safe-operating-area check
 build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) $(MERGED) lulad/netlist.py
