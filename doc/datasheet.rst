@@ -1,7 +1,12 @@
 LULAD datasheet
 ===============
 
-LULAD is a hard macro for a microcontroller on SKY130 that steps a piezoelectric micro-dispensing actuator (68 pF through 33 ohm) between 0, 3, 6 and 9 V. Each level has one output switch tied to its rail, so the load is charged in 3 V steps and the energy per 0-3-6-9-6-3-0 period is a third of a single 9 V swing. The two upper switches are gated from floating level shifters that work between a rail and a bias 4.5 V below it. Each shifter is the reduced-device form with PMOS clamps at Vbias, two devices fewer than a cross-coupled stage (A Study on the High-Voltage Drive Circuit for a Piezoelectric Element Control, section 4 and figure 9). All analog devices are g5v0d10v5 and the sequencer is sky130_fd_sc_hd logic on VDD.
+LULAD is a hard macro for a microcontroller on SKY130 that steps a piezoelectric micro-dispensing actuator (68 pF through 33 ohm) between 0, 3, 6 and 9 V. Each level has one output switch tied to its rail, so the load is charged in 3 V steps and the energy per 0-3-6-9-6-3-0 period is a third of a single 9 V swing, 1.84 nJ or 147 uW at 80 kHz. The two upper switches are gated from floating level shifters that work between a rail and a bias 4.5 V below it. Each shifter is the reduced-device form with PMOS clamps at Vbias, two devices fewer than a cross-coupled stage (A Study on the High-Voltage Drive Circuit for a Piezoelectric Element Control, section 4 and figure 9). All analog devices are g5v0d10v5 and the sequencer is sky130_fd_sc_hd logic on VDD.
+
+.. image:: drive_steps.png
+   :width: 800
+
+The output through 0-3-6-9-6-3-0 at tt_27C_1v80 with the current drawn from each supply (VDD as its mean over each clock period).
 
 Pins
 ----
@@ -20,7 +25,7 @@ Pins
      - 3, 6 and 9 V rails within 5%, which must source and sink current
    * - vref
      - input
-     - 1.2 V reference
+     - 1.2 V reference, 1 kohm source impedance or less
    * - clk
      - input
      - 10 MHz clock
@@ -32,7 +37,7 @@ Pins
      - level command, Gray coded, sampled on the rising edge of clk
    * - trim4 to trim0
      - input
-     - bias trim code, 16 nominal
+     - bias trim code, 16 nominal, static
    * - out
      - output
      - actuator drive
@@ -57,18 +62,100 @@ Level command
    * - 10
      - 9 V (S9 on)
 
-Each 3 V step changes one bit, so a host in another clock domain may pass the bits through separate synchronisers for single steps. A jump of two levels or more changes both bits on 3-to-9 and 0-to-6, so such a host must move both bits together (for example with a handshake). level must meet setup and hold at the rising edge of clk.
+Each 3 V step changes one bit, so a host in another clock domain may pass the bits through separate synchronisers for single steps. A jump of two levels or more changes both bits on 3-to-9 and 0-to-6, so such a host must move both bits together (for example with a handshake).
 
-A change runs three clock edges. The first releases the old level's on-driver and the new level's off-driver, the second engages the old level's off-driver, and the third engages the new on-driver, so the new switch turns on at least one clock after the old one is off. The new on-driver engages two clocks after the sampling edge. A command that changes during a sequence is taken when the sequence ends. An output pattern that no sequence produces forces the reset state at the next edge.
+A change runs three clock edges. The first samples the command and releases the old level's on-driver and the new level's off-driver, the second engages the old level's off-driver, and the third engages the new on-driver. The new switch therefore turns on at least one clock after the old one is off. A command that changes during a sequence is taken when the sequence ends. An output pattern that no sequence produces, including an on-driver without both off-drivers of its own level, forces the reset state at the next edge.
 
-Power-up, reset and trim
-------------------------
+::
 
-rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released. VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
+   clk          __/~~\__/~~\__/~~\__/~~\__/~~\__
+   level        ==X== 6 V ========================
+   edge              1     2     3
+   on3 (old)    ~~~~~~\___________________________
+   off6 (new)   ~~~~~~\___________________________
+   off3 (old)   ____________/~~~~~~~~~~~~~~~~~~~~~
+   on6 (new)    __________________/~~~~~~~~~~~~~~~
+   out          3 V .......................\__/~~ 6 V, settled about 220 ns after edge 3
+
+.. list-table:: Logic timing, as constrained in the sequencer's flow
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - clk period
+     - 100 ns
+   * - level valid after the rising edge of clk (input delay)
+     - 0 to 30 ns
+   * - transition of clk, rst_n and level
+     - 0.5 ns
+   * - rst_n
+     - asynchronous assertion, release retimed by two flip-flops inside
+   * - timing derate
+     - 0.95 early, 1.05 late
+
+Measured from a level change to the output inside 60 mV of its new rail, a step takes the wait for the next rising edge, two clocks, and about 220 ns of slew and settle (516 ns at tt with the change 90 ns before an edge).
+
+.. image:: drive_settle.png
+   :width: 800
+
+Power-up, power-down and reset
+------------------------------
+
+rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released.
+
+VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
+
+To power down, assert rst_n and then remove VDD and the rails in any order. With the rails up and VDD at 0 V every output switch stays off and the rails draw under 1 uA (the vdd_absent rows).
+
+.. image:: power_up.png
+   :width: 800
+
+Trim
+----
 
 Both biases are set by one 5-bit code from a resistor ratio. The code covers -7.0% to +6.5% around code 16 in steps of about 0.43% (19 mV on 4.5 V). The production trim reads v9 - vbias9 at 27 C and chooses the code closest to 4.5 V. Every code is safe for the oxide in steady state: code 31 gives at most 4.96 V between v9 and vbias9, on the 30 simulated dies of the sign-off run at the typical corner and on the 200 dies of doc/mismatch.rst.
 
-Performance
+.. image:: trim.png
+   :width: 800
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and the project's own rows, with the worst figure over the corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98 (or over 30 mismatch dies at tt_27C_1v80), from the sign-off run named in the README. "core extracted" means the converter, its mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic with estimated wire loads. The logic rows come from the RTL, the routed netlist and the routed layout of the sequencer.
+
+.. include:: electrical.rst
+
+Every row also holds at the eight corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on an earlier tree with the same analog circuit.
+
+Behavioural model
+-----------------
+
+model/lulad.va is an event-free Verilog-A model of the macro for OpenVAF, with the same pins except clk, rst_n and vref. It takes the sequencer as running and out of reset and vbias as settled. It must run with method=gear, because the trapezoidal method rings in the derivative of the sharp switch states and inflates the transition charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - level decode
+     - smooth thresholds at VDD/2 select one switch per level
+   * - step timing
+     - each switch is released tsample + toff after a command and engaged tsample + 2 tclk + ton later, through six-stage lag chains, with ton and the on-resistance taken for charging up or down by the sign of rail - out
+   * - output
+     - each switch is a conductance from its rail to out, so the external load draws its own C dV from the rail
+   * - transition charge
+     - each switch draws a fitted charge from VDD and from each rail on each of its edges, on top of the quiescent currents
+   * - Vbias offset
+     - rail - vbias = a + b (code - 16) + c (code - 16)^2 for each domain
+
+The model bench (python3 -m lulad.model) fits the parameters at each corner from block runs of that corner: the bias chain at every trim code for the offset, and the shifters and output stage on adjacent 3 V steps for the timing and the charges. It then runs the model and a transistor period of the whole circuit on the same 0-3-6-9-6-3-0 stimulus at 80 kHz and compares their drive power (total less the mean quiescent power of the six levels).
+
+.. image:: model.png
+   :width: 800
+
+The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps.
+
+Not covered
 -----------
 
-The performance table is in the README, from the sign-off run recorded there. The converter, its mirror array and the floating shifters are simulated from their extracted layouts, and every other block from its schematic with estimated wire loads.
+Noise is not simulated. The rails are ideal sources in every bench, so their own impedance and ripple are not covered. The sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer are simulated from their schematics with estimated wire loads, not from a layout. Antenna rules, density and the macro's top-level layout are not checked. The mismatch runs cover 30 dies in CI and 200 dies of the trim outside CI.

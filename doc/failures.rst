@@ -93,6 +93,9 @@ Power-gating cells in the mapped netlist
 Flip-flops missing their input at the default tolerance
    At ngspice's default reltol with a 2 ns step, the on3 flip-flop missed its input on the closing edge of the sequence, so the 0-to-3 step took five edges. Fix: reltol = 1e-4 in every run of the configuration. It was once dropped to save run time, and the drive bench's settle time moved from 522 ns to 797 ns, so it stays.
 
+Illegal patterns that left a gate undriven
+   The extended sequencer bench forces each of the 56 output patterns that no sequence produces. Eight of them (for example en9 alone, or on6 without off3) were held for ever, because the illegal term covered only two on-drivers, or an on-driver with its own off-driver, so the gate of S6 or S3 was left undriven. The bench counted 23 failures. Fix: an on-driver without both off-drivers of its own rest pattern is illegal too. The sequencer grew from 50 to 53 cells.
+
 Body-resistance nodes in the saved vectors
    A plain "save all" also stores three internal body nodes of every BSIM4 device, about four times the vectors that the safe-operating-area check needs. Fix: the build writes one .save card for each MOS terminal of each whole-circuit bench (python3 -m lulad.netlist).
 
@@ -113,3 +116,16 @@ Dummies that LVS keeps
 
 Body ties of the isolated cascodes
    Magic joins a p-well pocket to its body tap only within about 1.1 um of the device. The cascodes' p-taps sit 0.5 um from their diffusion, so each body extracts on its own source.
+
+Behavioural model
+-----------------
+
+Transition charge inflated by trapezoidal ringing
+   The model draws each switch's transition charge as Q |ddt(s)|. Under the trapezoidal method the derivative of the sharp switch state rang, and the absolute value summed the ringing, so a 1 pC toggle drew 8 pC in a smoke run. Fix: the model decks run with method=gear, and the same run then gave 1.00 pC.
+
+Output node undefined at the first iteration
+   The first operating-point iteration starts with every lag chain at 0 V, so every switch is off and out is left floating. ngspice warned of a singular matrix at out and recovered by gmin stepping, which the model bench counts as a simulator error. Fix: each switch has a 1 pS leak (goff).
+
+One timing per switch
+   With one delay and one on-resistance per switch, fitted as the mean of the steps that engage it, the model settled every step of the tt period in 475 to 479 ns against 440 to 516 ns on the transistors (worst 479 against 516 ns). S3 and S6 engage about twice as late, and their time constant differs, when they pull the load down rather than up. Fix: each switch has an up and a down delay and resistance, chosen by the sign of rail - out, and every step then came within 0.5 ns.
+

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from . import post, raw, trim  # noqa: E402
+from . import model, post, raw, trim  # noqa: E402
 
 CORNERS = {
     "tt_27C_1v80": ("tt, 27 C, VDD 1.80 V", 27.0, "black"),
@@ -259,8 +259,50 @@ def trim_plot(run, png):
     save(figure, png)
 
 
+# the model against its own transistor period
+
+def model_plot(run, png):
+    figure, (output, power) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.4), width_ratios=(2, 1), layout="constrained")
+    path = bench_file(run, "model", TYPICAL, "period.raw")
+    transistors = load(path, ("piezo", "vdd", "level0", "level1"))
+    modelled = load(bench_file(run, "model", TYPICAL, "period_model.raw"), ("piezo",))
+    start = drive_steps_of(transistors, path)[0][0]
+    output.plot((transistors["time"] - start) * 1e6, transistors["piezo"], color="black", linewidth=1.6,
+                label="transistors")
+    output.plot((modelled["time"] - start) * 1e6, modelled["piezo"], color="tab:red", linewidth=0.9,
+                linestyle="--", label="model")
+    output.set_xlim(-0.3, (transistors["time"][-1] - start) * 1e6)
+    output.set_yticks([0, 3, 6, 9])
+    output.set_xlabel("time after the first level command (us)")
+    output.set_ylabel("out at tt (V)")
+    output.legend(loc="upper right")
+
+    labels, pairs = [], []
+    for corner in CORNERS:
+        try:
+            figures = [model.period_figures(bench_file(run, "model", corner, name))
+                       for name in ("period.raw", "period_model.raw")]
+        except model.ModelError as error:
+            raise ValueError(str(error)) from None
+        if not figures[0]["drive"] > 0:
+            raise ValueError(f"{corner}: the transistor drive power is {figures[0]['drive']:g} W")
+        labels.append(corner.split("_")[0])
+        pairs.append([item["drive"] * 1e6 for item in figures])
+    positions = np.arange(len(labels))
+    power.bar(positions - 0.2, [pair[0] for pair in pairs], 0.4, color="black", label="transistors")
+    power.bar(positions + 0.2, [pair[1] for pair in pairs], 0.4, color="tab:red", label="model")
+    for position, (measured, modelled_uw) in zip(positions, pairs):
+        power.annotate(f"{100 * (modelled_uw - measured) / measured:+.1f}%", (position, max(measured, modelled_uw)),
+                       textcoords="offset points", xytext=(0, 3), ha="center", fontsize=8)
+    power.set_xticks(positions, labels)
+    power.set_ylabel("drive power (uW)")
+    power.set_ylim(0, 1.2 * max(max(pair) for pair in pairs))
+    power.legend(loc="lower right")
+    save(figure, png)
+
+
 PLOTS = {"drive_steps.png": drive_steps, "drive_settle.png": drive_settle, "power_up.png": power_up,
-         "trim.png": trim_plot}
+         "trim.png": trim_plot, "model.png": model_plot}
 
 
 def main(argv):

@@ -135,8 +135,10 @@ def power_error_pct(model, transistors):
 
 
 def simulate(deck, log):
-    done = subprocess.run(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+    # ngspice's notes on stderr would split an echoed line if both shared one pipe
+    done = subprocess.run(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                           text=True, cwd=Path(deck).parent)
+    done.stdout = done.stdout + done.stderr
     Path(log).write_text(done.stdout)
     errors = [line for line in done.stdout.splitlines() if trim.SIMULATOR_ERROR.search(line)]
     if done.returncode != 0 or errors:
@@ -179,7 +181,7 @@ def block_parameters(folder, header, netlist):
 
     releases = [BLOCK_T0 + index * BLOCK_STEP for index in range(6)]
     stops = releases[1:] + [float(time[-1])]
-    delays, taus = {switch: [] for switch in SWITCHES}, {switch: [] for switch in SWITCHES}
+    delays, taus = {}, {}
     extra = {supply: [] for supply in SUPPLIES}
     quiescent = {supply: [] for supply in SUPPLIES}
     lines = []
@@ -188,8 +190,9 @@ def block_parameters(folder, header, netlist):
         start_v = float(np.interp(release, time, out))
         target = float(np.interp(stop, time, rails[after]))
         delay, tau = step_timing(time, out, engage, stop, start_v, target)
-        delays[after].append(delay)
-        taus[after].append(tau)
+        way = "up" if after > before else "down"
+        delays.setdefault((after, way), []).append(delay)
+        taus.setdefault((after, way), []).append(tau)
         end_v = float(np.interp(stop, time, out))
         for supply in SUPPLIES:
             charge, current = window_charge(time, raw.current(vectors, f"v{supply}"), release, stop)
@@ -202,9 +205,14 @@ def block_parameters(folder, header, netlist):
                      + ", ".join(f"{supply} {extra[supply][-1] * 1e12:.3f} pC" for supply in SUPPLIES))
 
     fitted = {}
+    # a switch that the period only drives one way takes that way's figures for both
     for switch in SWITCHES:
-        fitted[f"ton{switch}"] = float(np.mean(delays[switch]))
-        fitted[f"ron{switch}"] = switch_resistance(float(np.mean(taus[switch])))
+        for way, other in (("up", "down"), ("down", "up")):
+            key = (switch, way) if (switch, way) in delays else (switch, other)
+            if key not in delays:
+                raise ModelError(f"no step engages the {switch} V switch")
+            fitted[f"ton{switch}_{way}"] = float(np.mean(delays[key]))
+            fitted[f"ron{switch}_{way}"] = switch_resistance(float(np.mean(taus[key])))
     for supply in SUPPLIES:
         charges, worst = fit_charges(BLOCK_LEVELS, extra[supply])
         for switch, charge in zip(SWITCHES, charges):

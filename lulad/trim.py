@@ -150,8 +150,10 @@ def figures(readings, corner_temp):
 
 
 def simulate(deck, log):
-    done = subprocess.run(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+    # ngspice's notes on stderr would split an echoed line if both shared one pipe
+    done = subprocess.run(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                           text=True, cwd=Path(deck).parent)
+    done.stdout = done.stdout + done.stderr
     Path(log).write_text(done.stdout)
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with code {done.returncode}; see {log}")

@@ -61,6 +61,18 @@ def make_run(root, dies=3):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
             rawfile.write(folder / "power_up.raw", power_up_vectors())
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        for name, scale in (("period.raw", 1.0), ("period_model.raw", 1.02)):
+            vectors = drive_vectors()
+            time = vectors["time"]
+            edges = np.zeros_like(time)
+            for start in 1e-6 + 2e-6 * np.arange(len(STEP_CODES)):
+                edges[(time >= start + 10e-9) & (time < start + 110e-9)] = 1e-3
+            vectors["i(vv9)"] = (vectors["i(vv9)"] - edges) * scale
+            vectors["v(vbias9)"] = vectors["v(v9)"] - 4.5
+            vectors["v(vbias6)"] = vectors["v(v6)"] - 4.5
+            rawfile.write(folder / name, vectors)
         folder = spec / "trim" / corner
         folder.mkdir(parents=True)
         temperatures = [trim.SEARCH_TEMP] if temperature == trim.SEARCH_TEMP else [trim.SEARCH_TEMP, temperature]
