@@ -64,11 +64,12 @@ drive: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80
 	$(PYTHON) -m lulad.plot $(RUN)/drive.raw build/drive_tt.png
 
-# the datasheet's plots in doc/, from the folder of a sign-off run
+# the datasheet's plots and electrical table in doc/, from the folder of a sign-off run
 .PHONY: plots
 plots: RUN = build/signoff/lulad
 plots:
 	$(PYTHON) -m lulad.figures $(RUN) doc
+	$(PYTHON) -m lulad.datasheet $(RUN) doc/electrical.rst
 
 # long runs outside CI, each recorded in doc/
 crossings: deps build

@@ -1,18 +1,20 @@
 // LULAD behavioural model, event-free, for OpenVAF.
 //
-// Reproduces, at the corner whose block runs set its parameters:
-//   rail - vbias against trim code, within a few mV of the converter and
-//   rail generators at that temperature (quadratic fit over codes 0 to 31);
-//   the step from a level command to the output, as a dead time and one time
-//   constant per switch, fitted on the output stage's adjacent 3 V steps;
-//   the charge drawn from each supply per switch transition (gate, shifter
-//   and output-node charge), on top of the load's own share, which the
-//   external load draws through the switch.
-// It stops short of: power-up, supply order and reset (the sequencer is taken
-// out of reset and vbias as settled), the safe operating area of any device,
-// the rails' own impedance, and the sequencer's clock power, which is
-// lumped into the quiescent currents. Jumps of two levels or more reuse the
-// per-switch charges of adjacent steps.
+// Fitted at one corner from block runs of that corner (python3 -m lulad.model),
+// it reproduced the whole circuit at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98
+// on 0-3-6-9-6-3-0 at 80 kHz, code 16:
+//   rail - vbias against trim code within 1 mV (quadratic over codes 0 to 31);
+//   each step's settle into 60 mV of its rail within 1 ns;
+//   drive power, total less quiescent, within 0.4%.
+// The drive energy is the load's own C dV from each rail, which the external
+// load draws through the switches, plus a fitted charge per switch edge from
+// each supply (gate, shifter and output-node charge).
+// It stops short of power-up, supply order and reset (the sequencer is taken as
+// running and vbias as settled), the safe operating area of any device, the
+// rails' own impedance, and the sequencer's clock power, which sits in the
+// quiescent currents. Jumps of two levels or more reuse the charges of
+// adjacent steps. Run it with method=gear: trapezoidal ringing in ddt of the
+// sharp switch states inflates the transition charge.
 //
 // Delays are gamma-shaped lag chains with a sharpening threshold, so the
 // model has no events. cross, timer, transition, idtmod and absdelay compile
