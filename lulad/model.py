@@ -5,7 +5,6 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST set. Every simulation is made here, at the co
 """
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -285,9 +284,7 @@ def printed(name, value):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, temperature = trim.environment()
     except (KeyError, ValueError) as error:
         print(f"model: missing or bad environment variable {error}", file=sys.stderr)
         return 2

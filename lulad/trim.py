@@ -160,11 +160,16 @@ def simulate(deck, log):
     return done.stdout
 
 
+def environment():
+    """(folder, header, netlist, vdd, temperature) of a command bench run by signoff."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, corner_temp = environment()
     except (KeyError, ValueError) as error:
         print(f"trim: missing or bad environment variable {error}", file=sys.stderr)
         return 2

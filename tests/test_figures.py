@@ -134,21 +134,17 @@ def test_missing_corner_fails(tmp_path):
         run_main(run, tmp_path / "doc")
 
 
-def test_missing_current_fails(tmp_path):
+@pytest.mark.parametrize("bench, corner, vector, reason", [
+    ("drive", "tt_27C_1v80", "i(vv6)", r"drive.raw: no vector i\(vv6\)"),
+    ("rails_first", "ss_n40C_1v62", "v(vbias6)", r"power_up.raw: no vector v\(vbias6\)"),
+])
+def test_missing_vector_fails(tmp_path, bench, corner, vector, reason):
     run = make_run(tmp_path / "run")
-    vectors = drive_vectors()
-    del vectors["i(vv6)"]
-    rawfile.write(run / "spec" / "drive" / figures.TYPICAL / "drive.raw", vectors)
-    with pytest.raises(SystemExit, match=r"drive.raw: no vector i\(vv6\)"):
-        run_main(run, tmp_path / "doc")
-
-
-def test_missing_bias_fails(tmp_path):
-    run = make_run(tmp_path / "run")
-    vectors = power_up_vectors()
-    del vectors["v(vbias6)"]
-    rawfile.write(run / "spec" / "rails_first" / "ss_n40C_1v62" / "power_up.raw", vectors)
-    with pytest.raises(SystemExit, match=r"power_up.raw: no vector v\(vbias6\)"):
+    vectors = drive_vectors() if bench == "drive" else power_up_vectors()
+    del vectors[vector]
+    name = "drive.raw" if bench == "drive" else "power_up.raw"
+    rawfile.write(run / "spec" / bench / corner / name, vectors)
+    with pytest.raises(SystemExit, match=reason):
         run_main(run, tmp_path / "doc")
 
 

@@ -66,21 +66,11 @@ def test_counted_run(tmp_path):
     assert (work / logic.LOG).read_text() == log
 
 
-def test_uncounted_run_fails(tmp_path):
-    work = stand_in(tmp_path, "uncounted")
-    with pytest.raises(logic.BenchError, match="0 failure counts"):
-        logic.run(work, tmp_path)
-
-
-def test_fatal_run_fails(tmp_path):
-    work = stand_in(tmp_path, "timed_out")
-    with pytest.raises(logic.BenchError, match="vvp exited"):
-        logic.run(work, tmp_path)
-
-
-def test_compile_error_fails(tmp_path):
-    work = stand_in(tmp_path, "broken")
-    with pytest.raises(logic.BenchError, match="iverilog failed"):
+@pytest.mark.parametrize("bench, reason", [("uncounted", "0 failure counts"), ("timed_out", "vvp exited"),
+                                           ("broken", "iverilog failed")])
+def test_a_run_without_its_count_fails(tmp_path, bench, reason):
+    work = stand_in(tmp_path, bench)
+    with pytest.raises(logic.BenchError, match=reason):
         logic.run(work, tmp_path)
 
 
