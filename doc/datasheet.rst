@@ -84,8 +84,8 @@ A change runs three clock edges. The first samples the command and releases the 
      - Value
    * - clk period
      - 100 ns
-   * - level valid after the rising edge of clk (input delay)
-     - 0 to 30 ns
+   * - level changes after a rising edge of clk (input delay)
+     - 0 to 30 ns, then stable until the next rising edge
    * - transition of clk, rst_n and level
      - 0.5 ns
    * - rst_n

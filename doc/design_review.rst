@@ -47,13 +47,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A host in another clock domain can sample 3-to-6 or 6-to-3 between its two bits and run a phantom level.
      - blocks step_settle for such a host
      - level[1:0] is a synchronous input. The second review's case 4 also changed its coding (below).
-     - tests/test_seq.py (Icarus bench on the RTL); the flow's input-delay timing rows are not built yet.
-     - partly built
+     - logic_bench (the sequencer's Icarus bench, every ordered pair of levels and a command changed at each edge of a sequence); the flow's setup and hold rows with level's input delay of 0 to 30 ns.
+     - met
    * - 7
      - An asynchronous reset flips on3 and off3 together, a stored level can ignore a later command 0, and random flip-flops can enable S9 and S0 at power-up.
      - blocks function after a reset
      - Reset clears the on-drivers at once and off6 and off3 engage at the next edge. No level is held after reset. An illegal output pattern forces the reset state at the next edge. rst_n must be low while VDD rises.
-     - tests/test_seq.py (reset at every level then command 0, all illegal patterns); rails_first (rst_n released with VDD) and vdd_first (released late).
+     - logic_bench (reset at every level then command 0, all 56 illegal patterns); logic_reset on the routed netlist; rails_first (rst_n released with VDD) and vdd_first (released late).
      - met
    * - 8
      - CI time of the whole-circuit benches and of a trim search on the clocked top.
@@ -89,7 +89,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Synchronising the binary level bits one by one can command 11 or 00 for one clock on 3-to-6 and run a wrong sequence.
      - blocks step_settle for such a host
      - level[1:0] is Gray coded (00, 01, 11, 10 for 0, 3, 6, 9 V), so each 3 V step changes one bit. Larger jumps need both bits moved together by a handshake, as the datasheet says.
-     - tests/test_seq.py; drive commands the Gray codes.
+     - logic_bench; drive commands the Gray codes.
      - met
    * - C1
      - With the rails up and VDD ramped in 1 us, the converter slews after its tail line charges, every copy carries the Miller current, and rail - vbias9 reached 6.03 V (ff, 27 C, VDD 1.62 V, rails +5%). The capacitor on the cascode gate line only delays the sinks.

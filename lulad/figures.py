@@ -296,8 +296,8 @@ def model_plot(run, png):
                        textcoords="offset points", xytext=(0, 3), ha="center", fontsize=8)
     power.set_xticks(positions, labels)
     power.set_ylabel("drive power (uW)")
-    power.set_ylim(0, 1.2 * max(max(pair) for pair in pairs))
-    power.legend(loc="lower right")
+    power.set_ylim(0, 1.45 * max(max(pair) for pair in pairs))
+    power.legend(loc="upper left", ncol=2)
     save(figure, png)
 
 

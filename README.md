@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit a535f37 (`make test`, then `signoff run` on signoff/lulad.toml, verdict SIGNOFF OPEN, and on signoff/lulad_core.toml, verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. The model is not built. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit a022af8 (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | function, drive.hold_error_mv | at most 60 mV | 0.029 mV | ff |
 | step_settle, drive.settle_ns | at most 1000 ns | 573 ns | ff |
 | shifter_delay, shifter.delay_ns | at most 25 ns | 6.04 ns | ss |
-| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.51 / 9.51 V | ss, ff |
+| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.52 / 9.51 V | ss, ff |
 | soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.61 / 9.45 / 9.52 V | tt, ff |
 | soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.11 / 9.45 / 9.45 V | ff |
 | trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
@@ -38,10 +38,19 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | converter_phase_margin | at least 45 deg | 63.0 deg | ff |
 | converter_gain_margin | at least 10 dB | 16.0 dB | ff |
 | converter_start, startup.start_us | at most 10 us | 3.48 us | ss |
+| model_agreement, model.power_error_pct | -10 to 10 % | -0.37 to -0.23 % | tt, ss |
+| model_drive_power (stretch), model.drive_power_uw | at most 191 uW | 165.7 uW | ff |
+| logic_bench, logic.failures | 0 | 0 | RTL |
+| logic_reset, reset.unknown_outputs | 0 | 0 | routed netlist |
+| flow_routing, flow.route_violations | 0 | 0 | routed layout |
+| flow_setup_slow / flow_hold_slow | at least 0 ns | 7.01 / 0.459 ns | slow library |
+| flow_setup_fast / flow_hold_fast | at least 0 ns | 9.04 / 0.115 ns | fast library |
 
-The rows of lulad_core hold each drawn block alone: fshift_delay 6.05 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.456 to 4.566 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block. Both planted faults of lulad_core are caught (a Miller capacitor entered as 16 x 16 um fails vtoi_phase_margin, and a trim bit wired to the wrong source fails LVS).
+The model rows compare the Verilog-A model, fitted at each corner from block runs of that corner, with a transistor period of the whole circuit at the same corner. The logic rows come from the sequencer's RTL in Icarus, its routed netlist in Icarus with the kit's cell models, and its routed layout in OpenSTA at the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate.
 
-The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.394 and 4.562 V (sigma 43 mV) and v6 - vbias6 between 4.412 and 4.562 V (sigma 38 mV). Code 31 gives at most 4.844 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, which has the same circuit as this one).
+The rows of lulad_core hold each drawn block alone: fshift_delay 6.04 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.456 to 4.566 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block.
+
+The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.394 and 4.562 V (sigma 43 mV) and v6 - vbias6 between 4.412 and 4.562 V (sigma 37 mV). Code 31 gives at most 4.844 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, with the same analog circuit as this one).
 
 The project adds rows of its own.
 
@@ -57,13 +66,32 @@ The project adds rows of its own.
 
 The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
-Every row is met at the eight crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 65 runs from commits c5ebd89 to f62282e, which have this circuit and differ only in the supply_order post script; the supply_order run at ff, 105 C, VDD 1.62 V was judged before that change, with its settle windows opened at 99.9% rather than 99% of the later supply). The worst figures there are vdd_fast 4.74 V and supply_order 4.87 V (ff, 105 C, VDD 1.62 V), vdd_first 5.18 V (ff, 105 C, VDD 1.98 V, passives high), and the supply_order settle of 18.3 and 18.8 us at that crossing against its 20 us limit.
+Every row is met at the eight crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 65 runs from commits c5ebd89 to f62282e, outside CI). Those trees have this analog circuit. Their sequencer lacks the illegal-pattern terms added since (doc/failures.rst), their shifter bench held its time step at 0.5 ns, and the supply_order run at ff, 105 C, VDD 1.62 V was judged with its settle windows opened at 99.9% rather than 99% of the later supply. The worst figures there are vdd_fast 4.74 V and supply_order 4.87 V (ff, 105 C, VDD 1.62 V), vdd_first 5.18 V (ff, 105 C, VDD 1.98 V, passives high), and the supply_order settle of 18.3 and 18.8 us at that crossing against its 20 us limit.
 
-A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on this circuit) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
+A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, which has this analog circuit and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
 
-![The drive bench at tt_27C_1v80: the piezo voltage through 0-3-6-9-6-3-0 and the level command](doc/drive_tt.png)
+![The drive bench at tt_27C_1v80: the output through 0-3-6-9-6-3-0 with the current drawn from each supply](doc/drive_steps.png)
 
-The rows of the model, the logic bench, the reset test and the flow are open, as are the model's circuit fault and the logic fault. They are listed in [signoff/pending](signoff/pending), which CI prints.
+![The model against its transistor period](doc/model.png)
+
+## The model
+
+model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through conductances from the rails plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the timing and the charges), compiles it, and runs it and a transistor period of the whole circuit on the same 0-3-6-9-6-3-0 stimulus at 80 kHz. At the three corners the model's drive power came within 0.4% of the transistors (150.4 against 151.0 uW at tt), each step's settle within 1 ns, and rail - vbias9 within 1 mV. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
+
+## The sequencer
+
+lulad_seq's Icarus testbench (the command bench `logic`) runs every ordered pair of levels, a command changed before each edge of every sequence, reset at every level and after the first and second edges, and all 56 output patterns that no sequence produces, checking break-before-make and the dead time on every edge. It found one design failure, recorded in doc/failures.rst. `make flow` places and routes the sequencer with the kit's stock ORFS flow by one script (flow/run.sh, sky130hd, corners slow and fast, a 5% derate, level's input delay of 0 to 30 ns and 50 fF on each output), in about two minutes. The bench `flow` times the routed result in OpenSTA at each library corner, and `reset` simulates the routed netlist in Icarus with the kit's cell models and counts the outputs still unknown after reset.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project, and each was caught in the run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/small_miller_capacitor.patch (lulad_core) | the converter's Miller capacitor drawn as 16 x 16 um | vtoi_phase_margin |
+| tests/faults/trim_bit_on_wrong_source.patch (lulad_core) | a trim bit wired to the wrong source in the mirror's layout | LVS |
+| tests/faults/long_generator_segment.patch (lulad) | one segment of the generators' R2 string entered with l=1843 for 843, which moves the model's Vbias offset by a fifth, beyond the trim | trim_bias9 |
+| tests/faults/lost_dead_time.patch (lulad) | the sequencer engages the new on-driver on the second edge | logic_bench |
 
 ## Drawn blocks
 
@@ -81,12 +109,14 @@ Each block is drawn by a short klayout.db script in layout/ that writes build/gd
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang, Icarus Verilog, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are closed the verdict of lulad.toml is SIGNOFF OPEN.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints; it is empty.
 
 | command | what it does |
 |---|---|
 | `make drive` | builds the netlists, runs the drive bench at tt_27C_1v80 (0-3-6-9-6-3-0 at 80 kHz) and plots the output to build/drive_tt.png |
-| `make test` | builds everything from source (sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
+| `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
+| `make flow` | places and routes the sequencer with the kit's stock ORFS flow into build/flow (about two minutes) |
+| `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
 | `make crossings` | every block's short bench and the power-up benches at eight corner crossings, and drive at one, into doc/corners.rst (outside CI, about an hour with 5 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
@@ -95,7 +125,7 @@ The sign-off tool `signoff` is required, with ngspice 45, Yosys with read_slang,
 
 ## Run time
 
-The `.ci/run` above took 25.0 minutes for `make test` on 8 cores, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at ff (12.4 minutes) and at tt (12.0 minutes) and rails_first at ff (11.3 minutes), each within its 20-minute budget.
+The `.ci/run` above took 24.0 minutes for `make test` on 8 cores, of which the flow took 109 s of the build and signoff's spec check 21 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at tt and at ff (10.5 minutes each) and rails_first at ff (10.2 minutes), each within its 20-minute budget. The model bench took 6 to 7 minutes at each corner.
 
 ## Layout of the repository
 
@@ -104,9 +134,11 @@ The `.ci/run` above took 25.0 minutes for `make test` on 8 cores, where signoff 
 | spice/ | one subcircuit per block and the top lulad.spice |
 | layout/ | one klayout.db script per drawn block, the picture script and the extraction configuration |
 | rtl/ | the sequencer (lulad_seq.sv) and its synthesis script |
-| tb/ | the sequencer's Icarus testbench |
+| flow/ | the sequencer's ORFS configuration, constraints and run script |
+| model/ | the Verilog-A model and the model bench's decks |
+| tb/ | the sequencer's Icarus testbench and its reset test on the routed netlist |
 | benches/ | ngspice decks of the sign-off benches, the trim deck, and the configurations of the crossing and mismatch runs |
-| lulad/ | measurements, the safe-operating-area check, the trim search, the finger merge, the crossing and mismatch reports and the plot |
+| lulad/ | measurements, the safe-operating-area check, the trim search, the model fit, the logic, flow and reset benches, the finger merge, the crossing and mismatch reports, the plots and the datasheet table |
 | tests/ | pytest suite, with its own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open items |
-| doc/ | datasheet, design review, design failures, crossings and mismatch runs |
+| doc/ | datasheet and its electrical table, design review, design failures, crossings and mismatch runs, plots |
