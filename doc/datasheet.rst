@@ -158,4 +158,4 @@ The model does not cover power-up, supply order, reset, the safe operating area 
 Not covered
 -----------
 
-Noise is not simulated. The rails are ideal sources in every bench, so their own impedance and ripple are not covered. The sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer are simulated from their schematics with estimated wire loads, not from a layout. Antenna rules, density and the macro's top-level layout are not checked. The mismatch runs cover 30 dies in CI and 200 dies of the trim outside CI.
+Noise is not simulated. The rails are ideal sources in every bench, so their own impedance and ripple are not covered. The sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer are simulated from their schematics with estimated wire loads, not from a layout. The transistor benches use the sequencer as mapped by its own synthesis script onto the kit's cells, not the routed netlist of the flow, which only the reset test and the timing rows use. Antenna rules, density and the macro's top-level layout are not checked. The mismatch runs cover 30 dies in CI and 200 dies of the trim outside CI.
