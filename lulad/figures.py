@@ -21,7 +21,6 @@ CORNERS = {
 TYPICAL = "tt_27C_1v80"
 SUPPLIES = {"vdd": "vvdd", "v3": "vv3", "v6": "vv6", "v9": "vv9"}
 SUPPLY_COLORS = {"vdd": "tab:gray", "v3": "tab:green", "v6": "tab:orange", "v9": "tab:purple"}
-STEPS = 6
 CLOCK_PERIOD_S = 100e-9
 BAND_V = 0.060
 WINDOW_V = (4.2, 4.8)
@@ -60,11 +59,10 @@ def load(path, nodes=(), sources=()):
 
 
 def drive_steps_of(vectors, path):
-    steps = post.commands(vectors)
-    if len(steps) != STEPS:
-        raise ValueError(f"{path}: the drive bench should command {STEPS} steps, and {len(steps)} were found")
-    ends = [start for start, _ in steps[1:]] + [float(vectors["time"][-1])]
-    return [(start, stop, post.RAILS[code]) for (start, code), stop in zip(steps, ends)]
+    try:
+        return post.levels(vectors)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def trim_readings(run, corner, temperatures):

@@ -134,16 +134,14 @@ def power_error_pct(model, transistors):
 
 
 def simulate(deck, log):
-    # ngspice's notes on stderr would split an echoed line if both shared one pipe
-    done = subprocess.run(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, cwd=Path(deck).parent)
-    done.stdout = done.stdout + done.stderr
-    Path(log).write_text(done.stdout)
-    errors = [line for line in done.stdout.splitlines() if trim.SIMULATOR_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        reason = errors[0].strip() if errors else f"exit code {done.returncode}"
-        raise ModelError(f"ngspice failed on {Path(deck).name}: {reason}; see {log}")
-    return done.stdout
+    try:
+        text = trim.simulate(deck, log)
+    except trim.TrimError as error:
+        raise ModelError(f"{Path(deck).name}: {error}") from None
+    errors = [line for line in text.splitlines() if trim.SIMULATOR_ERROR.search(line)]
+    if errors:
+        raise ModelError(f"ngspice failed on {Path(deck).name}: {errors[0].strip()}; see {log}")
+    return text
 
 
 def write(template, path, **fields):
@@ -250,21 +248,18 @@ def gate_release(time, vectors, gate, driver, rail):
 def period_figures(path):
     vectors = raw.read(path)
     time, out = vectors["time"], raw.voltage(vectors, "piezo")
-    steps = post.commands(vectors)
-    if len(steps) != 6:
-        raise ModelError(f"{path.name}: six commands expected, {len(steps)} found")
-    starts = [start for start, _ in steps]
+    try:
+        steps = post.levels(vectors)
+    except ValueError as error:
+        raise ModelError(f"{path.name}: {error}") from None
+    starts = [start for start, _, _ in steps]
     pairs = [(raw.voltage(vectors, supply), raw.current(vectors, f"v{supply}")) for supply in SUPPLIES]
     total, quiescent, drive = drive_power(time, pairs, starts, float(time[-1]))
-    ends = starts[1:] + [float(time[-1])]
-    settles = []
-    for (start, code), stop in zip(steps, ends):
-        rail = post.RAILS[code]
-        target = float(np.interp(stop, time, raw.voltage(vectors, rail))) if rail else 0.0
-        settles.append(measure.settle_time(time, out, target, start, stop))
-    bias9 = float(raw.voltage(vectors, "v9")[-1] - raw.voltage(vectors, "vbias9")[-1])
-    return {"total": total, "quiescent": quiescent, "drive": drive, "settle": max(settles), "bias9": bias9,
-            "first_bias9": float(np.interp(starts[0], time, raw.voltage(vectors, "v9") - raw.voltage(vectors, "vbias9")))}
+    settles = [measure.settle_time(time, out, post.target(vectors, rail, stop), start, stop)
+               for start, stop, rail in steps]
+    bias9 = raw.voltage(vectors, "v9") - raw.voltage(vectors, "vbias9")
+    return {"total": total, "quiescent": quiescent, "drive": drive, "settle": max(settles),
+            "bias9": float(bias9[-1]), "first_bias9": float(np.interp(starts[0], time, bias9))}
 
 
 def model_card(fitted):

@@ -37,29 +37,40 @@ def commands(vectors):
     return [(float(time[index]), int(code[index])) for index in changes]
 
 
+def levels(vectors):
+    """[(command, end, rail or None)] of the six levels of 0-3-6-9-6-3-0, the last ending with the data."""
+    steps = commands(vectors)
+    if len(steps) != 6:
+        raise ValueError(f"the bench should command six steps, and {len(steps)} were found")
+    ends = [start for start, _ in steps[1:]] + [float(vectors["time"][-1])]
+    return [(start, stop, RAILS[code]) for (start, code), stop in zip(steps, ends)]
+
+
+def target(vectors, rail, at):
+    """The voltage of a level's rail at one instant, 0 V for level 0."""
+    return float(np.interp(at, vectors["time"], raw.voltage(vectors, rail))) if rail else 0.0
+
+
 def drive(folder):
     vectors = raw.read(folder / "drive.raw")
     time, out = vectors["time"], raw.voltage(vectors, "piezo")
     pairs = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES]
-    steps = commands(vectors)
-    if len(steps) != 6:
-        raise ValueError(f"the drive bench should command six steps, and {len(steps)} were found")
-    ends = [start for start, _ in steps[1:]] + [float(time[-1])]
+    steps = levels(vectors)
+    ends = [stop for _, stop, _ in steps]
     lines, settles, errors = [], [], []
     previous = "0"
-    for (start, code), stop in zip(steps, ends):
-        name = RAILS[code]
-        target = float(np.interp(stop, time, raw.voltage(vectors, name))) if name else 0.0
-        settle = measure.settle_time(time, out, target, start, stop)
-        error = measure.hold_error(time, out, target, stop)
+    for start, stop, name in steps:
+        target_v = target(vectors, name, stop)
+        settle = measure.settle_time(time, out, target_v, start, stop)
+        error = measure.hold_error(time, out, target_v, stop)
         settles.append(settle)
         errors.append(error)
         label = name or "0"
         lines.append(f"step {previous} to {label}: settled {settle * 1e9:.1f} ns after the command, {error * 1e3:.2f} mV from the rail at the end")
         previous = label
     worst, each = measure.quiescent_power(time, pairs, ends)
-    for (start, code), power in zip(steps, each):
-        lines.append(f"level {RAILS[code] or '0'}: {power * 1e6:.2f} uW over the last 0.5 us")
+    for (_, _, name), power in zip(steps, each):
+        lines.append(f"level {name or '0'}: {power * 1e6:.2f} uW over the last 0.5 us")
     lines.append(f"hold_error_mv = {max(errors) * 1e3:.6g}")
     lines.append(f"settle_ns = {max(settles) * 1e9:.6g}")
     lines.append(f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}")
