@@ -91,9 +91,14 @@ def worst(row, measured):
 
 
 def where(text, count):
+    """The place of a worst figure; a range's two places are its lowest and its highest."""
+    places = text.split(", ")
+    if len(places) == 2:
+        places = [f"{places[0]} (lowest)", f"{places[1]} (highest)"]
     if count > 3 and "sample" in text:
-        return f"{count} dies at tt_27C_1v80, worst {text.replace('tt_27C_1v80 ', '')}"
-    return text
+        dies = ", ".join(place.replace("tt_27C_1v80 ", "") for place in places)
+        return f"{count} dies at tt_27C_1v80, {'' if len(places) == 2 else 'worst '}{dies}"
+    return ", ".join(places)
 
 
 def table(spec_rows, measured):

@@ -50,3 +50,10 @@ def test_values_group_by_row(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nstep_settle,tt,516,ns,x\nstep_settle,ff,573,ns,x\n")
     assert datasheet.values(path) == {"step_settle": [("tt", 516.0), ("ff", 573.0)]}
+
+
+def test_where_names_a_range_lowest_first():
+    assert datasheet.where("ss_n40C_1v62, ff_105C_1v98", 3) == "ss_n40C_1v62 (lowest), ff_105C_1v98 (highest)"
+    assert datasheet.where("tt_27C_1v80 sample 8, tt_27C_1v80 sample 2", 30) == \
+        "30 dies at tt_27C_1v80, sample 8 (lowest), sample 2 (highest)"
+    assert datasheet.where("tt_27C_1v80 sample 18", 30) == "30 dies at tt_27C_1v80, worst sample 18"
