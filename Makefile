@@ -6,7 +6,7 @@ DRAWN = lulad_vtoi lulad_mirror lulad_fshift
 GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
 MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
 CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order)
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order rails_reapplied)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 

@@ -57,6 +57,12 @@ Cascode gates with VDD absent
 Floating shifters with VDD absent
    A first vdd_absent bench took the settled state from an operating point, which put every floating shifter output at its vb, so S9 saw 3.1 V of gate drive and the output sat at v9. The operating point is not a state that the circuit reaches: from a rail ramp with VDD at 0 V the skewed latches come up with out at hv. Fix: the bench ramps the rails and holds them for 5 s of simulated time, so leakage acts and no operating point picks a latch state.
 
+Rail ramp with the sinks already on
+   With VDD up and the sinks released, a rail ramped in 10 us lifted rail - vbias about 0.6 V above its settled value, because G was charged only by ib, about 0.13 uA, against roughly 0.27 pF of its own capacitance to ground, and the follower lagged A. The new rails_reapplied bench (rails removed and re-applied with VDD held, trim code 31) gave a rise of 0.575 V on v9 - vbias9 and 5.37 V of |Vgs| at tt_27C_1v80 on the schematic. A capacitor from G to the rail was tried at about 0.8 and 2 pF in scratch runs of that bench. It pushed G through the replica into A, whose 2.4 Mohm string turned the excess into a lift of vbias, and G's added charge stretched the power-up settle of vbias6 past 25 us. Fix: a 0.39 pF MIM capacitor from ib to ground (XCB). On a ramp XPM also charges it and XPC copies that current into G, so the extra current scales with the ramp rate as G's own demand does. 1.15 pF overshot by 2.2 V on the ramp, and 0.29 pF left 66 mV of rise on v6 - vbias6 at ff_105C_1v98. With 0.39 pF the rise is at most 27 mV at the three corners and 0 at the review's crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%), where vdd_first at code 31 fell from 5.47 V to 4.85 V.
+
+Slow vbias settle after a VDD dip
+   In supply_order at ff, 105 C, VDD 1.98 V with passives high, vbias6 took 18.8 us to settle after VDD came back in 1 us from its dip to 1.3 V, against 20 us. The step couples through the compensation capacitor and lifts fb to about 1.73 V, which decays back to vref in about 6 us, and release waits for it. The over node of the sink gate then fell at about 0.25 V/us, because its 70 fF capacitor to VDD was discharged by the difference of two copies of tens of nA, so release came 11.5 us after VDD was back. The fb kick belongs to the drawn converter and mirror and was left. Fix: that capacitor cut to about 20 fF, which still carries over up with a 1 us VDD ramp (vdd_fast). Release now comes about 8.5 us after VDD, and the same run gave 15.9 us with the rail generator's ramp capacitor in place.
+
 Shifters and output stage
 -------------------------
 

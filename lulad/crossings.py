@@ -23,9 +23,39 @@ CROSSINGS = {
     "ff_27C_1v62_rails_high": "fast at 27 C, low VDD, rails +5%",
     "ss_n40C_1v62_passives_low": "slow and cold transistors, resistors and capacitors low",
     "ff_105C_1v98_passives_high": "fast and hot transistors, resistors and capacitors high",
+    "ss_105C_1v62_rails_high_passives_low": "slow and hot at low VDD, rails +5%, resistors and capacitors low",
 }
-BENCHES = ["shifter", "loop", "startup", "trim", "rails_first", "vdd_first", "vdd_fast", "supply_order"]
-EXTRA = [("drive", "ss_105C_1v62_rails_low")]
+BENCHES = ["shifter", "loop", "startup", "trim", "rails_first", "vdd_first", "vdd_first_code31", "vdd_fast",
+           "supply_order", "rails_reapplied"]
+EXTRA = [("drive", "ss_105C_1v62_rails_low"), ("rails_reapplied_2us", "tt_27C_1v80")]
+
+# sign-off decks with one setting changed, written into build/decks before the runs
+DECKS = Path("build/decks")
+VARIANTS = {
+    "vdd_first_code31": ("benches/vdd_first.sp", "at trim code 31",
+                         [("* trim code 16", "* trim code 31")]
+                         + [(f"rtrim{bit} trim{bit} 0 1k", f"rtrim{bit} trim{bit} vdd 1k") for bit in range(4)]),
+    "rails_reapplied_2us": ("benches/rails_reapplied.sp", "with the rails re-applied in 2 us",
+                            [("tramp=10u", "tramp=2u")]),
+}
+
+
+def variant(name, source, words, changes):
+    """The text of a deck with each change made exactly once, a title of its own and its includes one level deeper."""
+    lines = source.read_text().splitlines(keepends=True)
+    text = "".join(lines[1:])
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise SystemExit(f"{source}: '{old}' should appear once")
+        text = text.replace(old, new)
+    title = f"{name}: {source} {words}, written by lulad.crossings\n"
+    return title + text.replace(".include ../", ".include ../../")
+
+
+def write_variants(folder=DECKS):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (source, words, changes) in VARIANTS.items():
+        (folder / f"{name}.sp").write_text(variant(name, Path(source), words, changes))
 
 
 def runs():
@@ -76,7 +106,9 @@ def write_report(results, path=REPORT):
              f"Made from tree {revision()}, with the converter, its mirror and the floating shifter simulated from "
              "their extracted layouts and every other block from its schematic.", "",
              "Each bench runs once at each crossing, with the specification's limit beside its figure. "
-             "A figure that misses its limit is listed as it came.", ""]
+             "A figure that misses its limit is listed as it came. vdd_first_code31 is vdd_first at trim code 31, "
+             "and rails_reapplied_2us is rails_reapplied with the rails re-applied in 2 us, faster than the "
+             "specification's 10 us ramp, recorded at tt_27C_1v80 whatever it gives.", ""]
     for corner, words in CROSSINGS.items():
         lines += [f"{corner}", "-" * len(corner), "", words[0].upper() + words[1:] + ".", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row", "     - Limit",
@@ -97,6 +129,7 @@ def main(argv):
     if argv[:1] == ["report"]:
         results = [collect(*item) for item in runs()]
     else:
+        write_variants()
         with ThreadPoolExecutor(int(argv[0]) if argv else 6) as pool:
             results = list(pool.map(lambda item: simulate(*item), runs()))
     write_report(results)

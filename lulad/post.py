@@ -113,6 +113,32 @@ def vdd_fast(folder):
     return bias_peaks(vectors) + soa_lines(folder, vectors)
 
 
+def rails_reapplied(folder):
+    vectors = raw.read(folder / "rails_reapplied.raw")
+    time = vectors["time"]
+    first = commands(vectors)
+    if not first:
+        raise ValueError("the bench should command a level after the rails are back, and none was found")
+    command = first[0][0]
+    lines = []
+    for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
+        volts = raw.voltage(vectors, rail)
+        across = volts - raw.voltage(vectors, bias)
+        full = float(np.max(volts))
+        up = np.flatnonzero(volts >= 0.99 * full)
+        down = np.flatnonzero((volts < 0.01 * full) & (time < command) & (time > time[up[0]]))
+        if not len(down):
+            raise ValueError(f"{rail} is never removed before the command")
+        window = (time > time[down[-1]]) & (time < command)
+        settled = (time >= command - 1e-6) & (time < command)
+        peak = float(np.max(across[window]))
+        final = float(np.mean(across[settled]))
+        lines.append(f"{rail} - {bias}: {final:.4f} V settled, peak {peak:.4f} V after the rail returned")
+        lines.append(f"bias{rail[1:]}_peak_v = {peak:.6g}")
+        lines.append(f"bias{rail[1:]}_rise_v = {peak - final:.6g}")
+    return lines + soa_lines(folder, vectors)
+
+
 def supply_order(folder):
     vectors = raw.read(folder / "supply_order.raw")
     time = vectors["time"]
@@ -195,7 +221,7 @@ def supplies_up(vectors, sources):
 
 def main(argv):
     benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
-               "vdd_absent": vdd_absent}
+               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

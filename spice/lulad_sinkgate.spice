@@ -85,7 +85,7 @@ XIHN released hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.
 * up with a fast VDD ramp and release the sinks while the converter still waits for its tail.
 XCH hold vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF
 XCR released vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCO over vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCO over vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff, so over falls within 2 us once m1 lets go
 
 * ncas to ground while held
 XNH ncas hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

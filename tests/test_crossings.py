@@ -1,4 +1,6 @@
-from lulad.crossings import table_rows
+import pytest
+
+from lulad.crossings import table_rows, variant
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -16,3 +18,31 @@ def test_rows_keep_escaped_pipes_and_their_order():
 def test_garbled_or_empty_tables_give_no_rows():
     assert table_rows("") == []
     assert table_rows("| only | three | cells |\nnot a table\n") == []
+
+
+DECK = """power_up: a deck
+.include ../spice/lulad.spice
+* trim code 16
+rtrim0 trim0 0 1k
+rtrim4 trim4 vdd 1k
+.end
+"""
+
+
+def test_variant_changes_each_setting_once(tmp_path):
+    source = tmp_path / "power_up.sp"
+    source.write_text(DECK)
+    text = variant("power_up_code17", source, "at trim code 17", [("trim code 16", "trim code 17"),
+                                                                  ("rtrim0 trim0 0 1k", "rtrim0 trim0 vdd 1k")])
+    lines = text.splitlines()
+    assert lines[0] == f"power_up_code17: {source} at trim code 17, written by lulad.crossings"
+    assert lines[1:] == [".include ../../spice/lulad.spice", "* trim code 17", "rtrim0 trim0 vdd 1k",
+                         "rtrim4 trim4 vdd 1k", ".end"]
+
+
+@pytest.mark.parametrize("old", ["rtrim1 trim1 0 1k", "1k"])
+def test_variant_refuses_a_setting_missing_or_repeated(tmp_path, old):
+    source = tmp_path / "power_up.sp"
+    source.write_text(DECK)
+    with pytest.raises(SystemExit, match="should appear once"):
+        variant("broken", source, "changed", [(old, "x")])

@@ -257,6 +257,48 @@ def test_vdd_fast_needs_its_raw_file(tmp_path):
         post.vdd_fast(tmp_path)
 
 
+# rails re-applied
+
+def reapplied_vectors(bump9=0.3, early=1.0):
+    """rails up, removed, re-applied at 20 us, with a rise of v9 - vbias9 on the way back and a larger one before."""
+    time = np.linspace(0.0, 40e-6, 4_001)
+    shape = np.interp(time, [0, 5e-6, 10e-6, 15e-6, 20e-6, 25e-6, 40e-6], [0, 1, 1, 0, 0, 1, 1])
+    back = bump9 * np.exp(-(((time - 27e-6) / 1e-6) ** 2))
+    before = early * np.exp(-(((time - 7e-6) / 1e-6) ** 2))
+    level1 = np.where(time >= 35e-6, 1.8, 0.0)
+    return {"time": time, "v(vdd)": 1.8 + 0 * time, "v(v9)": 9.0 * shape, "v(v6)": 6.0 * shape,
+            "v(vbias9)": 9.0 * shape - 4.8 * shape - back - before, "v(vbias6)": 6.0 * shape - 4.7 * shape,
+            "v(level0)": 0 * time, "v(level1)": level1, "v(out)": 0 * time}
+
+
+def test_rails_reapplied_rise_from_the_return_only(tmp_path):
+    write(tmp_path / "rails_reapplied.raw", reapplied_vectors())
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    found = figures(post.rails_reapplied(tmp_path))
+    assert found["bias9_rise_v"] == pytest.approx(0.3, abs=1e-3)
+    assert found["bias9_peak_v"] == pytest.approx(5.1, abs=1e-3)
+    assert found["bias6_rise_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_rails_reapplied_needs_a_command(tmp_path):
+    vectors = reapplied_vectors()
+    vectors["v(level1)"] = 0 * vectors["time"]
+    write(tmp_path / "rails_reapplied.raw", vectors)
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(ValueError, match="none was found"):
+        post.rails_reapplied(tmp_path)
+
+
+def test_rails_reapplied_needs_a_removal(tmp_path):
+    vectors = reapplied_vectors()
+    time = vectors["time"]
+    vectors["v(v9)"] = np.interp(time, [0, 5e-6, 40e-6], [0, 9.0, 9.0])
+    write(tmp_path / "rails_reapplied.raw", vectors)
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(ValueError, match="never removed"):
+        post.rails_reapplied(tmp_path)
+
+
 # supply order
 
 def supply_order_vectors(settle_late=0.0):
