@@ -1,5 +1,6 @@
 import pytest
 
+from lulad import crossings
 from lulad.crossings import table_rows, variant
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -46,3 +47,14 @@ def test_variant_refuses_a_setting_missing_or_repeated(tmp_path, old):
     source.write_text(DECK)
     with pytest.raises(SystemExit, match="should appear once"):
         variant("broken", source, "changed", [(old, "x")])
+
+
+def test_provenance_names_each_tree_by_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    (tmp_path / "loop.ff.tree").write_text("abc1234\n")
+    (tmp_path / "loop.ss.tree").write_text("abc1234\n")
+    (tmp_path / "drive.ss.tree").write_text("def5678 with uncommitted changes\n")
+    results = [("loop", "ff", []), ("loop", "ss", []), ("drive", "ss", []), ("trim", "ss", [])]
+    assert crossings.provenance(results) == ("Runs of loop from tree abc1234; drive from tree def5678 with "
+                                             "uncommitted changes; trim from tree unknown,")
+    assert crossings.provenance(results[:2]) == "Made from tree abc1234"
