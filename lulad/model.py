@@ -1,12 +1,12 @@
-"""Fits model/lulad.va at one corner from block runs, and compares its drive power with a transistor period.
+"""Fits model/lulad.va at one corner from block runs, and compares it with transistor periods of steps and of jumps.
 
 python3 -m lulad.model, run by signoff as a command bench in the project's root, with SIGNOFF_DIR,
 SIGNOFF_HEADER and SIGNOFF_NETLIST set. Every simulation is made here, at the corner of the run.
 """
 
-import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,13 +23,26 @@ NOMINAL_CODE = 16
 SWITCHES = (0, 3, 6, 9)
 SUPPLIES = ("vdd", "v3", "v6", "v9")
 
-# output stage run: release at t0 + n tstep, engage 2 tedge later
+STEPS = (0, 3, 6, 9, 6, 3, 0)
+JUMPS = (0, 6, 0, 9, 3, 9, 0)
+
+# output stage runs: release at t0 + n tstep, engage 2 tedge later
 BLOCK_T0, BLOCK_STEP, BLOCK_EDGE = 1.5e-6, 1.5e-6, 100e-9
-BLOCK_LEVELS = (0, 3, 6, 9, 6, 3, 0)
+STAGE = ROOT / "benches" / "shifter_stage.inc"
+DRIVERS = ("ven9", "voff6", "von6", "von3", "voff3", "ven0")
+
+# the switch fit's search range
+RON_OHM = (1.0, 1e5)
+RVOLT_OHM_PER_V = (0.0, 2000.0)
 
 # the periods' sequencer: 10 MHz, commands 90.5 ns ahead of the sampling edge
 CLOCK_S = 100e-9
 SAMPLE_S = 90.5e-9
+LEVEL_OF_CODE = {0: 0, 1: 3, 3: 6, 2: 9}
+COMMAND_SKEW_S = 10e-9
+
+# at most two ngspice runs at once
+WORKERS = 2
 
 
 class ModelError(RuntimeError):
@@ -49,8 +62,8 @@ def fit_bias(codes, values):
     return float(a), float(b), float(c), float(np.max(np.abs(residual)))
 
 
-def step_timing(time, out, start, stop, before, after, tolerance=TOLERANCE_V):
-    """(delay, tau) of the exponential that enters 10% of the step and then settles into tolerance at the same times."""
+def step_points(time, out, start, stop, before, after, tolerance=TOLERANCE_V):
+    """(10% time, settle time) of a step, seconds from start; settled is the last entry into tolerance before stop."""
     step = after - before
     if abs(step) <= 2 * tolerance:
         raise ModelError(f"a step of {step:g} V is too small to time")
@@ -63,19 +76,83 @@ def step_timing(time, out, start, stop, before, after, tolerance=TOLERANCE_V):
     if index == 0:
         raise ModelError("the output had moved before the step started")
     fraction = ((out[index - 1] - before) / step, (out[index] - before) / step)
-    t10 = float(np.interp(0.1, fraction, time[index - 1:index + 1]))
-    settled = start + measure.settle_time(time, out, after, start, stop, tolerance)
-    tau = (settled - t10) / (math.log(abs(step) / tolerance) - math.log(1 / 0.9))
-    if tau <= 0:
+    t10 = float(np.interp(0.1, fraction, time[index - 1:index + 1])) - start
+    try:
+        settled = measure.settle_time(time, out, after, start, stop, tolerance)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+    if settled <= t10:
         raise ModelError("the output settled before it moved 10%")
-    return t10 - start - tau * math.log(1 / 0.9), tau
+    return t10, settled
 
 
-def switch_resistance(tau, load=LOAD_F, series=SERIES_OHM):
-    ohms = tau / load - series
-    if ohms <= 0:
-        raise ModelError(f"a time constant of {tau:g} s is faster than the load alone")
-    return ohms
+def switch_voltage(remaining, ron, rvolt, series=SERIES_OHM):
+    """Voltage across a switch of resistance ron + rvolt |v| in series with the load resistor, rail to piezo remaining."""
+    linear = ron + series - rvolt * remaining
+    return 2 * remaining * ron / (linear + np.sqrt(linear ** 2 + 4 * rvolt * remaining * ron))
+
+
+def switch_times(size, ton, ron, rvolt, load=LOAD_F, series=SERIES_OHM, tolerance=TOLERANCE_V):
+    """(10% time, settle time) of a step of size volts through a switch engaged ton after the start.
+
+    The load charges through ron + rvolt |v| and the series resistor, so the time from a switch voltage
+    of a down to b is C ((ron + Rs) ln(a / b) + rvolt (a - b) - Rs ln((ron + rvolt a) / (ron + rvolt b))).
+    """
+    size = abs(size)
+
+    def span(high, low):
+        a = switch_voltage(high, ron, rvolt, series)
+        b = switch_voltage(low, ron, rvolt, series)
+        return load * ((ron + series) * np.log(a / b) + rvolt * (a - b)
+                       - series * np.log((ron + rvolt * a) / (ron + rvolt * b)))
+
+    return ton + span(size, 0.9 * size), ton + span(size, tolerance)
+
+
+def fit_switch(steps, load=LOAD_F, series=SERIES_OHM, tolerance=TOLERANCE_V):
+    """(ton, ron, rvolt, worst error) of one switch and direction, least squares on each step's 10% and settle times.
+
+    steps holds (size in volts, 10% time, settle time) with the times from the engage. Steps of one size
+    cannot tell ron from rvolt, so rvolt stays 0 and the switch is the plain exponential.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 2 or steps.shape[1] != 3 or not len(steps):
+        raise ModelError("a switch fit needs rows of step size, 10% time and settle time")
+    if not np.all(np.isfinite(steps)):
+        raise ModelError("a step reading is not a number")
+    sizes, measured = np.abs(steps[:, 0]), steps[:, 1:]
+    if np.any(sizes <= 2 * tolerance):
+        raise ModelError("a step is too small to time")
+    sloped = sizes.max() > 1.5 * sizes.min()
+
+    low, high = np.log(RON_OHM[0]), np.log(RON_OHM[1])
+    slope_low, slope_high = RVOLT_OHM_PER_V if sloped else (0.0, 0.0)
+    points = 41
+    for _ in range(14):
+        ron = np.exp(np.linspace(low, high, points))[:, None]
+        rvolt = np.linspace(slope_low, slope_high, points if sloped else 1)[None, :]
+        predicted = np.array([switch_times(size, 0.0, ron, rvolt, load, series, tolerance) for size in sizes])
+        residual = measured[:, :, None, None] - predicted
+        ton = np.maximum(residual.mean(axis=(0, 1)), 0.0)
+        cost = ((residual - ton) ** 2).sum(axis=(0, 1))
+        row, column = np.unravel_index(np.argmin(cost), cost.shape)
+
+        # next grid: three points either side of the best, inside the range
+        centre, width = np.log(ron[row, 0]), (high - low) / (points - 1)
+        low = max(centre - 3 * width, np.log(RON_OHM[0]))
+        high = min(centre + 3 * width, np.log(RON_OHM[1]))
+        if sloped:
+            width = (slope_high - slope_low) / (points - 1)
+            slope_low = max(rvolt[0, column] - 3 * width, RVOLT_OHM_PER_V[0])
+            slope_high = min(rvolt[0, column] + 3 * width, RVOLT_OHM_PER_V[1])
+
+    ron, rvolt, ton = float(ron[row, 0]), float(rvolt[0, column]), float(ton[row, column])
+    if ron <= RON_OHM[0] * 1.001:
+        raise ModelError(f"a step settles faster than the load alone allows ({series:g} ohm, {load:g} F)")
+    if ron >= RON_OHM[1] * 0.999 or rvolt >= RVOLT_OHM_PER_V[1] * 0.999:
+        raise ModelError(f"the switch fit ran out of its range at ron {ron:g} ohm, rvolt {rvolt:g} ohm/V")
+    predicted = np.array([switch_times(size, ton, ron, rvolt, load, series, tolerance) for size in sizes])
+    return ton, ron, rvolt, float(np.max(np.abs(measured - predicted)))
 
 
 def toggles(levels):
@@ -133,6 +210,12 @@ def power_error_pct(model, transistors):
     return 100.0 * (model - transistors) / transistors
 
 
+def settle_error_pct(model, transistors):
+    if not transistors > 0:
+        raise ModelError(f"the transistor settle is {transistors:g} s")
+    return 100.0 * (model - transistors) / transistors
+
+
 def simulate(deck, log):
     try:
         text = trim.simulate(deck, log)
@@ -151,11 +234,9 @@ def write(template, path, **fields):
 
 # fits
 
-def bias_parameters(folder, header, netlist, vdd, temperature):
-    deck = folder / "bias.sp"
-    trim.write_deck(deck, header, netlist, vdd, [temperature])
+def bias_parameters(text, temperature):
     try:
-        readings = trim.parse(simulate(deck, folder / "bias.log"), [temperature])
+        readings = trim.parse(text, [temperature])
     except trim.TrimError as error:
         raise ModelError(str(error)) from None
     codes = list(trim.CODES)
@@ -168,29 +249,51 @@ def bias_parameters(folder, header, netlist, vdd, temperature):
     return fitted, lines
 
 
-def block_parameters(folder, header, netlist):
-    deck = write("blocks.sp", folder / "blocks.sp", header=header, netlist=netlist)
-    simulate(deck, folder / "blocks.log")
-    vectors = raw.read(folder / "blocks.raw")
+def jump_stage(stage, drivers):
+    """The block bench's circuit with its sequencer sources swapped for those of the jumps."""
+    kept, dropped, skipping = [], set(), False
+    for line in stage.splitlines():
+        words = line.split()
+        if words and words[0].lower() in DRIVERS:
+            dropped.add(words[0].lower())
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    missing = sorted(set(DRIVERS) - dropped)
+    if missing:
+        raise ModelError(f"the block bench has no source {', '.join(missing)} to replace")
+    return "\n".join(kept) + "\n\n" + drivers
+
+
+def block_steps(vectors, levels):
+    """[(before, after, release, stop, start volts, end volts, 10% time, settle time)] of a block run."""
     time, out = vectors["time"], raw.voltage(vectors, "piezo")
     rails = {0: np.zeros_like(time), 3: raw.voltage(vectors, "v3"), 6: raw.voltage(vectors, "v6"),
              9: raw.voltage(vectors, "v9")}
-
-    releases = [BLOCK_T0 + index * BLOCK_STEP for index in range(6)]
+    releases = [BLOCK_T0 + index * BLOCK_STEP for index in range(len(levels) - 1)]
     stops = releases[1:] + [float(time[-1])]
-    delays, taus = {}, {}
-    extra = {supply: [] for supply in SUPPLIES}
-    quiescent = {supply: [] for supply in SUPPLIES}
-    lines = []
-    for release, stop, before, after in zip(releases, stops, BLOCK_LEVELS, BLOCK_LEVELS[1:]):
+    rows = []
+    for release, stop, before, after in zip(releases, stops, levels, levels[1:]):
         engage = release + 2 * BLOCK_EDGE
         start_v = float(np.interp(release, time, out))
         target = float(np.interp(stop, time, rails[after]))
-        delay, tau = step_timing(time, out, engage, stop, start_v, target)
-        way = "up" if after > before else "down"
-        delays.setdefault((after, way), []).append(delay)
-        taus.setdefault((after, way), []).append(tau)
-        end_v = float(np.interp(stop, time, out))
+        t10, settled = step_points(time, out, engage, stop, start_v, target)
+        rows.append((before, after, release, stop, start_v, float(np.interp(stop, time, out)), t10, settled))
+    return rows
+
+
+def block_parameters(steps_raw, jumps_raw):
+    vectors = raw.read(steps_raw)
+    time = vectors["time"]
+    timed = {}
+    extra = {supply: [] for supply in SUPPLIES}
+    quiescent = {supply: [] for supply in SUPPLIES}
+    lines = []
+    for before, after, release, stop, start_v, end_v, t10, settled in block_steps(vectors, STEPS):
+        timed.setdefault((after, "up" if after > before else "down"), []).append((end_v - start_v, t10, settled))
         for supply in SUPPLIES:
             charge, current = window_charge(time, raw.current(vectors, f"v{supply}"), release, stop)
             charge -= current * (stop - release)
@@ -198,20 +301,30 @@ def block_parameters(folder, header, netlist):
                 charge -= LOAD_F * (end_v - start_v)
             extra[supply].append(charge)
             quiescent[supply].append(current)
-        lines.append(f"step {before} to {after}: {delay * 1e9:.2f} ns then tau {tau * 1e9:.2f} ns; "
-                     + ", ".join(f"{supply} {extra[supply][-1] * 1e12:.3f} pC" for supply in SUPPLIES))
+        lines.append(f"step {before} to {after}: 10% at {t10 * 1e9:.2f} ns, settled at {settled * 1e9:.2f} ns "
+                     "after the engage; " + ", ".join(f"{supply} {extra[supply][-1] * 1e12:.3f} pC"
+                                                        for supply in SUPPLIES))
+    for before, after, _, _, start_v, end_v, t10, settled in block_steps(raw.read(jumps_raw), JUMPS):
+        timed.setdefault((after, "up" if after > before else "down"), []).append((end_v - start_v, t10, settled))
+        lines.append(f"jump {before} to {after}: 10% at {t10 * 1e9:.2f} ns, settled at {settled * 1e9:.2f} ns "
+                     "after the engage")
 
-    fitted = {}
-    # a switch that the period only drives one way takes that way's figures for both
+    fitted, switches = {}, {}
+    for key, rows in timed.items():
+        switches[key] = fit_switch(rows)
+        ton, ron, rvolt, worst = switches[key]
+        lines.append(f"switch {key[0]} {key[1]}: ton {ton * 1e9:.2f} ns, ron {ron:.1f} ohm, rvolt {rvolt:.2f} ohm/V, "
+                     f"worst time error {worst * 1e9:.2f} ns over {len(rows)} steps")
+    # a switch that the block runs only drive one way takes that way's figures for both
     for switch in SWITCHES:
         for way, other in (("up", "down"), ("down", "up")):
-            key = (switch, way) if (switch, way) in delays else (switch, other)
-            if key not in delays:
+            key = (switch, way) if (switch, way) in switches else (switch, other)
+            if key not in switches:
                 raise ModelError(f"no step engages the {switch} V switch")
-            fitted[f"ton{switch}_{way}"] = float(np.mean(delays[key]))
-            fitted[f"ron{switch}_{way}"] = switch_resistance(float(np.mean(taus[key])))
+            ton, ron, rvolt, _ = switches[key]
+            fitted.update({f"ton{switch}_{way}": ton, f"ron{switch}_{way}": ron, f"rvolt{switch}_{way}": rvolt})
     for supply in SUPPLIES:
-        charges, worst = fit_charges(BLOCK_LEVELS, extra[supply])
+        charges, worst = fit_charges(STEPS, extra[supply])
         for switch, charge in zip(SWITCHES, charges):
             fitted[f"q{switch}_{supply}"] = float(charge)
         fitted[f"iq_{supply}"] = float(np.mean(quiescent[supply]))
@@ -245,20 +358,36 @@ def gate_release(time, vectors, gate, driver, rail):
 
 # periods
 
-def period_figures(path):
+def period_levels(vectors, levels):
+    """[(command, end, rail or None)] of each level after the first; bits that change within a few ns are one command."""
+    commands = []
+    for time, code in post.commands(vectors):
+        if commands and time - commands[-1][0] < COMMAND_SKEW_S:
+            commands[-1] = (commands[-1][0], code)
+        else:
+            commands.append((time, code))
+    found = tuple([levels[0]] + [LEVEL_OF_CODE[code] for _, code in commands])
+    if found != tuple(levels):
+        raise ModelError(f"the period commands {'-'.join(map(str, found))}, not {'-'.join(map(str, levels))}")
+    ends = [time for time, _ in commands[1:]] + [float(vectors["time"][-1])]
+    return [(time, end, post.RAILS[code]) for (time, code), end in zip(commands, ends)]
+
+
+def period_figures(path, levels=STEPS):
+    path = Path(path)
     vectors = raw.read(path)
     time, out = vectors["time"], raw.voltage(vectors, "piezo")
-    try:
-        steps = post.levels(vectors)
-    except ValueError as error:
-        raise ModelError(f"{path.name}: {error}") from None
+    steps = period_levels(vectors, levels)
     starts = [start for start, _, _ in steps]
     pairs = [(raw.voltage(vectors, supply), raw.current(vectors, f"v{supply}")) for supply in SUPPLIES]
     total, quiescent, drive = drive_power(time, pairs, starts, float(time[-1]))
-    settles = [measure.settle_time(time, out, post.target(vectors, rail, stop), start, stop)
-               for start, stop, rail in steps]
+    try:
+        settles = [measure.settle_time(time, out, post.target(vectors, rail, stop), start, stop)
+                   for start, stop, rail in steps]
+    except ValueError as error:
+        raise ModelError(f"{path.name}: {error}") from None
     bias9 = raw.voltage(vectors, "v9") - raw.voltage(vectors, "vbias9")
-    return {"total": total, "quiescent": quiescent, "drive": drive, "settle": max(settles),
+    return {"total": total, "quiescent": quiescent, "drive": drive, "settle": max(settles), "settles": settles,
             "bias9": float(bias9[-1]), "first_bias9": float(np.interp(starts[0], time, bias9))}
 
 
@@ -269,12 +398,19 @@ def model_card(fitted):
 
 def printed(name, value):
     """A fitted parameter as a figure line, in the unit its name ends with."""
-    units = (("ton", "ns", 1e9), ("toff", "ns", 1e9), ("ron", "ohm", 1), ("iq_", "ua", 1e6), ("q", "pc", 1e12),
+    units = (("ton", "ns", 1e9), ("toff", "ns", 1e9), ("ron", "ohm", 1), ("rvolt", "ohm_per_v", 1), ("iq_", "ua", 1e6),
+             ("q", "pc", 1e12),
              ("_a", "v", 1), ("_b", "mv", 1e3), ("_c", "uv", 1e6))
     for key, unit, scale in units:
         if name.startswith(key) or name.endswith(key):
             return f"{name}_{unit} = {value * scale:.6g}"
     raise ModelError(f"no unit for the parameter {name}")
+
+
+def run_all(decks):
+    """Runs each (deck, log) with at most WORKERS at once; the logs' text in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda pair: simulate(*pair), decks))
 
 
 def main():
@@ -284,6 +420,7 @@ def main():
         print(f"model: missing or bad environment variable {error}", file=sys.stderr)
         return 2
 
+    periods = {"period": ("steps", STEPS), "jumps": ("jumps", JUMPS)}
     try:
         osdi = folder / "lulad.osdi"
         done = subprocess.run(["openvaf", str(MODEL / "lulad.va"), "-o", str(osdi)],
@@ -291,38 +428,72 @@ def main():
         if done.returncode != 0 or not osdi.is_file():
             raise ModelError(f"openvaf failed: {done.stdout.strip()[-400:]}")
 
-        bias, bias_lines = bias_parameters(folder, header, netlist, vdd, temperature)
-        blocks, block_lines = block_parameters(folder, header, netlist)
+        # fits and transistor periods, two at a time; the block runs are short, so they go first
+        trim.write_deck(folder / "bias.sp", header, netlist, vdd, [temperature])
+        (folder / "jump_stage.inc").write_text(jump_stage(STAGE.read_text(), (MODEL / "jump_drivers.sp").read_text()))
+        write("blocks.sp", folder / "blocks.sp", header=header, netlist=netlist, stage=STAGE,
+              levels="adjacent 3 V steps", name="blocks")
+        write("blocks.sp", folder / "jump_blocks.sp", header=header, netlist=netlist, stage=folder / "jump_stage.inc",
+              levels="jumps 0-6-0-9-3-9-0", name="jump_blocks")
+        for name, (levels, _) in periods.items():
+            write("period.sp", folder / f"{name}.sp", header=header, netlist=netlist, levels=levels, name=name)
+        names = ["bias", "blocks", "jump_blocks", *periods]
+        texts = run_all([(folder / f"{name}.sp", folder / f"{name}.log") for name in names])
+
+        bias, bias_lines = bias_parameters(texts[0], temperature)
+        blocks, block_lines = block_parameters(folder / "blocks.raw", folder / "jump_blocks.raw")
         fitted = {**bias, **blocks}
+        transistors = {name: period_figures(folder / f"{name}.raw", sequence)
+                       for name, (_, sequence) in periods.items()}
+        for name, figures in transistors.items():
+            if not 4.2 <= figures["first_bias9"] <= 4.8:
+                raise ModelError(f"{name}: rail - vbias9 is {figures['first_bias9']:.3f} V at the first command, "
+                                 "so the bias chain is off its on state")
 
-        write("period.sp", folder / "period.sp", header=header, netlist=netlist)
-        simulate(folder / "period.sp", folder / "period.log")
-        transistors = period_figures(folder / "period.raw")
-        if not 4.2 <= transistors["first_bias9"] <= 4.8:
-            raise ModelError(f"rail - vbias9 is {transistors['first_bias9']:.3f} V at the first command, "
-                             "so the bias chain is off its on state")
-
-        write("period_model.sp", folder / "period_model.sp", header=header, osdi=osdi,
-              parameters=model_card(fitted))
-        simulate(folder / "period_model.sp", folder / "period_model.log")
-        model = period_figures(folder / "period_model.raw")
+        for name, (levels, _) in periods.items():
+            write("period_model.sp", folder / f"{name}_model.sp", header=header, osdi=osdi,
+                  parameters=model_card(fitted), levels=levels, name=f"{name}_model")
+        run_all([(folder / f"{name}_model.sp", folder / f"{name}_model.log") for name in periods])
+        model = {name: period_figures(folder / f"{name}_model.raw", sequence)
+                 for name, (_, sequence) in periods.items()}
+        errors = {name: (model[name]["settle"] - transistors[name]["settle"],
+                         settle_error_pct(model[name]["settle"], transistors[name]["settle"]))
+                  for name in periods}
+        power_errors = {name: power_error_pct(model[name]["drive"], transistors[name]["drive"]) for name in periods}
     except (ModelError, ValueError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     for line in bias_lines + block_lines:
         print(line)
+    for name, (_, sequence) in periods.items():
+        for before, after, measured, modelled in zip(sequence, sequence[1:], transistors[name]["settles"],
+                                                     model[name]["settles"]):
+            print(f"{name} {before} to {after}: settled {measured * 1e9:.1f} ns after the command on the transistors, "
+                  f"{modelled * 1e9:.1f} ns on the model")
     for name, value in fitted.items():
         print(printed(name, value))
-    print(f"transistor_drive_power_uw = {transistors['drive'] * 1e6:.6g}")
-    print(f"transistor_quiescent_uw = {transistors['quiescent'] * 1e6:.6g}")
-    print(f"transistor_settle_ns = {transistors['settle'] * 1e9:.6g}")
-    print(f"transistor_bias9_v = {transistors['bias9']:.6g}")
-    print(f"drive_power_uw = {model['drive'] * 1e6:.6g}")
-    print(f"quiescent_uw = {model['quiescent'] * 1e6:.6g}")
-    print(f"settle_ns = {model['settle'] * 1e9:.6g}")
-    print(f"bias9_v = {model['bias9']:.6g}")
-    print(f"power_error_pct = {power_error_pct(model['drive'], transistors['drive']):.6g}")
+
+    # the steps period keeps the figure names that the specification rows read
+    steps, jumps = transistors["period"], transistors["jumps"]
+    print(f"transistor_drive_power_uw = {steps['drive'] * 1e6:.6g}")
+    print(f"transistor_quiescent_uw = {steps['quiescent'] * 1e6:.6g}")
+    print(f"transistor_settle_ns = {steps['settle'] * 1e9:.6g}")
+    print(f"transistor_bias9_v = {steps['bias9']:.6g}")
+    print(f"drive_power_uw = {model['period']['drive'] * 1e6:.6g}")
+    print(f"quiescent_uw = {model['period']['quiescent'] * 1e6:.6g}")
+    print(f"settle_ns = {model['period']['settle'] * 1e9:.6g}")
+    print(f"bias9_v = {model['period']['bias9']:.6g}")
+    print(f"power_error_pct = {power_errors['period']:.6g}")
+    print(f"steps_settle_error_ns = {errors['period'][0] * 1e9:.6g}")
+    print(f"steps_settle_error_pct = {errors['period'][1]:.6g}")
+    print(f"transistor_jumps_drive_power_uw = {jumps['drive'] * 1e6:.6g}")
+    print(f"transistor_jumps_settle_ns = {jumps['settle'] * 1e9:.6g}")
+    print(f"jumps_drive_power_uw = {model['jumps']['drive'] * 1e6:.6g}")
+    print(f"jumps_settle_ns = {model['jumps']['settle'] * 1e9:.6g}")
+    print(f"jumps_power_error_pct = {power_errors['jumps']:.6g}")
+    print(f"jumps_settle_error_ns = {errors['jumps'][0] * 1e9:.6g}")
+    print(f"jumps_settle_error_pct = {errors['jumps'][1]:.6g}")
     return 0
 
 

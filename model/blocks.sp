@@ -1,7 +1,7 @@
-lulad model: output stage and shifters on adjacent 3 V steps
+lulad model: output stage and shifters, {levels}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/benches/shifter_stage.inc"
+.include "{stage}"
 
 .save v(piezo) v(vdd) v(v3) v(v6) v(v9) v(g9) v(p6d) v(p3u) v(en9) v(on6) v(on3)
 .save i(vvdd) i(vv3) i(vv6) i(vv9)
@@ -11,6 +11,6 @@ lulad model: output stage and shifters on adjacent 3 V steps
 set num_threads=1
 run
 set filetype=binary
-write blocks.raw
+write {name}.raw
 .endc
 .end

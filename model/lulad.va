@@ -2,10 +2,16 @@
 //
 // Fitted at one corner from block runs of that corner (python3 -m lulad.model),
 // it reproduced the whole circuit at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98
-// on 0-3-6-9-6-3-0 at 80 kHz, code 16:
+// at 80 kHz, code 16:
 //   rail - vbias against trim code within 1 mV (quadratic over codes 0 to 31);
-//   each step's settle into 60 mV of its rail within 1 ns;
-//   drive power, total less quiescent, within 0.4%.
+//   the period's settle into 60 mV within 1.6 ns, on 0-3-6-9-6-3-0 and on the
+//   jumps 0-6-0-9-3-9-0, and each level's settle within 8.4 ns;
+//   drive power, total less quiescent, within 0.6% on both periods.
+// Each switch conducts through ron + rvolt |V(rail, out)|, so a jump slews
+// before it settles. ton, ron and rvolt of a switch and direction are fitted
+// together to the 10% and settle times of every block step that engages it,
+// adjacent steps and jumps alike; a switch that only ever moves 3 V (S3 up,
+// S6 down) keeps rvolt at 0.
 // The drive energy is the load's own C dV from each rail, which the external
 // load draws through the switches, plus a fitted charge per switch edge from
 // each supply (gate, shifter and output-node charge).
@@ -39,7 +45,8 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
     parameter real tclk = 100e-9 from (0:inf);
     parameter real tsample = 50e-9 from [0:inf);
 
-    // switches: driver to conduction and on-resistance, charging the load up or down
+    // switches: driver to conduction, on-resistance and its rise per volt across the switch,
+    // charging the load up or down
     parameter real toff = 5e-9 from [0:inf);
     parameter real ton0_up = 5e-9 from [0:inf);
     parameter real ton0_down = 5e-9 from [0:inf);
@@ -57,6 +64,14 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
     parameter real ron6_down = 500 from (0:inf);
     parameter real ron9_up = 500 from (0:inf);
     parameter real ron9_down = 500 from (0:inf);
+    parameter real rvolt0_up = 0 from [0:inf);
+    parameter real rvolt0_down = 0 from [0:inf);
+    parameter real rvolt3_up = 0 from [0:inf);
+    parameter real rvolt3_down = 0 from [0:inf);
+    parameter real rvolt6_up = 0 from [0:inf);
+    parameter real rvolt6_down = 0 from [0:inf);
+    parameter real rvolt9_up = 0 from [0:inf);
+    parameter real rvolt9_down = 0 from [0:inf);
     parameter real goff = 1e-12 from [0:inf);
 
     // charge per switch transition, drawn from each supply [C]
@@ -155,10 +170,15 @@ module lulad_model(vdd, vss, v3, v6, v9, level0, level1,
            * (up6 * logic(V(u6[`STAGES]), 0.5, swidth) + (1 - up6) * logic(V(d6[`STAGES]), 0.5, swidth));
         s9 = logic(V(r9[`STAGES]), 0.5, swidth)
            * (up9 * logic(V(u9[`STAGES]), 0.5, swidth) + (1 - up9) * logic(V(d9[`STAGES]), 0.5, swidth));
-        g0 = s0 * (up0 / ron0_up + (1 - up0) / ron0_down);
-        g3 = s3 * (up3 / ron3_up + (1 - up3) / ron3_down);
-        g6 = s6 * (up6 / ron6_up + (1 - up6) / ron6_down);
-        g9 = s9 * (up9 / ron9_up + (1 - up9) / ron9_down);
+        // a switch's resistance rises with the voltage across it, so jumps slew
+        g0 = s0 * (up0 / (ron0_up + rvolt0_up * abs(V(vss, out)))
+                   + (1 - up0) / (ron0_down + rvolt0_down * abs(V(vss, out))));
+        g3 = s3 * (up3 / (ron3_up + rvolt3_up * abs(V(v3, out)))
+                   + (1 - up3) / (ron3_down + rvolt3_down * abs(V(v3, out))));
+        g6 = s6 * (up6 / (ron6_up + rvolt6_up * abs(V(v6, out)))
+                   + (1 - up6) / (ron6_down + rvolt6_down * abs(V(v6, out))));
+        g9 = s9 * (up9 / (ron9_up + rvolt9_up * abs(V(v9, out)))
+                   + (1 - up9) / (ron9_down + rvolt9_down * abs(V(v9, out))));
 
         // output switches, with a leak that keeps out defined while all are off
         I(vss, out) <+ (g0 + goff) * V(vss, out);

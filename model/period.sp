@@ -1,8 +1,9 @@
-lulad model: transistor period
+lulad model: transistor period {levels}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/lulad.spice"
 .include "{root}/model/stimulus.sp"
+.include "{root}/model/{levels}.sp"
 
 xdut vdd 0 v3 v6 v9 vref clk rst_n level0 level1 trim0 trim1 trim2 trim3 trim4 out vbias9 vbias6 lulad
 
@@ -12,6 +13,6 @@ xdut vdd 0 v3 v6 v9 vref clk rst_n level0 level1 trim0 trim1 trim2 trim3 trim4 o
 set num_threads=1
 run
 set filetype=binary
-write period.raw
+write {name}.raw
 .endc
 .end

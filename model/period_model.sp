@@ -1,6 +1,7 @@
-lulad model: model period
+lulad model: model period {levels}
 .include "{header}"
 .include "{root}/model/stimulus.sp"
+.include "{root}/model/{levels}.sp"
 
 nmodel vdd 0 v3 v6 v9 level0 level1 trim0 trim1 trim2 trim3 trim4 out vbias9 vbias6 lulad
 .model lulad lulad_model {parameters}
@@ -14,6 +15,6 @@ pre_osdi {osdi}
 set num_threads=1
 run
 set filetype=binary
-write period_model.raw
+write {name}.raw
 .endc
 .end

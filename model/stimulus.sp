@@ -1,4 +1,4 @@
-* 0-3-6-9-6-3-0 at 80 kHz into the piezo load, code 16, host edges of 1 ns through 200 ohm
+* six levels at 80 kHz into the piezo load, code 16, host edges of 1 ns through 200 ohm
 * the bias chain starts on at the operating point, so the period starts 1.5 us in
 
 .param trst=0.51u t0=1.51u tstep=2.1u tend={t0 + 12.5u}
@@ -15,13 +15,6 @@ vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_source clk 200
 vrst rst_source 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})
 rrst rst_source rst_n 200
-
-* gray code: 3 V 01, 6 V 11, 9 V 10, 0 V 00
-vlevel0 level0_source 0 pwl(0 0 {t0} 0 {t0 + 1n} {vdd} {t0 + 2*tstep} {vdd} {t0 + 2*tstep + 1n} 0
-+ {t0 + 3*tstep} 0 {t0 + 3*tstep + 1n} {vdd} {t0 + 5*tstep} {vdd} {t0 + 5*tstep + 1n} 0)
-rlevel0 level0_source level0 200
-vlevel1 level1_source 0 pwl(0 0 {t0 + tstep} 0 {t0 + tstep + 1n} {vdd} {t0 + 4*tstep} {vdd} {t0 + 4*tstep + 1n} 0)
-rlevel1 level1_source level1 200
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
