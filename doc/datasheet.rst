@@ -140,20 +140,50 @@ model/lulad.va is an event-free Verilog-A model of the macro for OpenVAF, with t
    * - level decode
      - smooth thresholds at VDD/2 select one switch per level
    * - step timing
-     - each switch is released tsample + toff after a command and engaged tsample + 2 tclk + ton later, through six-stage lag chains, with ton and the on-resistance taken for charging up or down by the sign of rail - out
+     - each switch is released tsample + toff after a command and engaged tsample + 2 tclk + ton later, through six-stage lag chains, with ton, ron and rvolt taken for charging up or down by the sign of rail - out
    * - output
-     - each switch is a conductance from its rail to out, so the external load draws its own C dV from the rail
+     - each switch is a resistance ron + rvolt abs(rail - out) from its rail to out, so the external load draws its own C dV from the rail, and a jump of 6 or 9 V slews before it settles
    * - transition charge
      - each switch draws a fitted charge from VDD and from each rail on each of its edges, on top of the quiescent currents
    * - Vbias offset
      - rail - vbias = a + b (code - 16) + c (code - 16)^2 for each domain
 
-The model bench (python3 -m lulad.model) fits the parameters at each corner from block runs of that corner: the bias chain at every trim code for the offset, and the shifters and output stage on adjacent 3 V steps for the timing and the charges. It then runs the model and a transistor period of the whole circuit on the same 0-3-6-9-6-3-0 stimulus at 80 kHz and compares their drive power (total less the mean quiescent power of the six levels).
+The model bench (python3 -m lulad.model) fits the parameters at each corner from block runs of that corner: the bias chain at every trim code for the offset, the shifters and output stage on adjacent 3 V steps for the charges, and the same blocks on adjacent steps and on the jumps 0-6-0-9-3-9-0 for the timing. For each switch and direction, ton, ron and rvolt are fitted by least squares to the 10% and settle times of every block step that engages it, using the closed-form step response of a switch of ron + rvolt abs(v) in series with the 33 ohm load resistor. S3 charging up and S6 charging down only ever move 3 V, so their rvolt stays 0. The bench then runs the model and a transistor period of the whole circuit on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0, both at 80 kHz, with the two transistor periods side by side. It compares their drive power (total less the mean quiescent power of the six levels) and their settle, the slowest level command to out inside 60 mV of the new rail.
+
+.. list-table:: Model against transistors, model bench runs at commit ad4fc8a, core extracted
+   :header-rows: 1
+
+   * - Corner
+     - Steps settle, transistors
+     - Steps settle error
+     - Jumps settle, transistors
+     - Jumps settle error
+     - Jumps settle error with 3 V step timing
+   * - tt_27C_1v80
+     - 516.0 ns
+     - +1.3 ns (+0.25%)
+     - 603.0 ns
+     - +1.5 ns (+0.25%)
+     - -59.2 ns (-9.8%)
+   * - ss_n40C_1v62
+     - 491.7 ns
+     - +0.9 ns (+0.18%)
+     - 569.5 ns
+     - +0.9 ns (+0.16%)
+     - -58.6 ns (-10.3%)
+   * - ff_105C_1v98
+     - 572.8 ns
+     - +0.5 ns (+0.08%)
+     - 659.6 ns
+     - +1.2 ns (+0.18%)
+     - -44.7 ns (-6.8%)
+
+The last column is the model as fitted before rvolt was added (adjacent 3 V steps only, rvolt 0), run on the same jump stimulus outside the bench. Each single level settles within 8.4 ns of the transistors on both periods, the worst being 6 V to 0 V, whose switch S0 fits its 3, 6 and 9 V steps only within 7.8 to 9.3 ns.
 
 .. image:: model.png
    :width: 800
 
-The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps.
+The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps, which the drive power on the jumps period confirms within 0.6%.
 
 Not covered
 -----------

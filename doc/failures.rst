@@ -129,3 +129,6 @@ Output node undefined at the first iteration
 One timing per switch
    With one delay and one on-resistance per switch, fitted as the mean of the steps that engage it, the model settled every step of the tt period in 475 to 479 ns against 440 to 516 ns on the transistors (worst 479 against 516 ns). S3 and S6 engage about twice as late, and their time constant differs, when they pull the load down rather than up. Fix: each switch has an up and a down delay and resistance, chosen by the sign of rail - out, and every step then came within 0.5 ns.
 
+
+Jumps timed as adjacent steps
+   The model took each switch's delay and resistance from adjacent 3 V steps alone, so on a period of two- and three-level jumps it settled 45 to 59 ns early at the three corners (614.9 against 659.6 ns at ff_105C_1v98, 543.9 against 603.0 ns at tt_27C_1v80), although the drive power agreed within 0.5%. The switches cannot sustain their small-signal current across 6 or 9 V, so the output slews before it settles, and block runs of the jumps gave exponential time constants 12 to 67% longer than the 3 V step of the same switch and direction. Fix: each switch conducts through ron + rvolt abs(v), fitted together with ton to the adjacent steps and the jumps of block runs, and the model bench runs a transistor period of jumps beside the period of steps. In model bench runs at commit ad4fc8a both periods then settled within 1.6 ns of the transistors at the three corners.

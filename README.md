@@ -76,7 +76,7 @@ A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 
 
 ## The model
 
-model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through conductances from the rails plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the timing and the charges), compiles it, and runs it and a transistor period of the whole circuit on the same 0-3-6-9-6-3-0 stimulus at 80 kHz. At the three corners the model's drive power came within 0.4% of the transistors (150.4 against 151.0 uW at tt), each step's settle within 1 ns, and rail - vbias9 within 1 mV. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
+model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through switch resistances that rise with the voltage across them (ron + rvolt abs(v)), plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the charges, and on those steps and the jumps 0-6-0-9-3-9-0 for the timing), compiles it, and runs it and two transistor periods of the whole circuit, side by side, on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0 at 80 kHz. In the CI run above, made before the jumps were fitted, the model's drive power came within 0.4% of the transistors (150.4 against 151.0 uW at tt), each step's settle within 1 ns, and rail - vbias9 within 1 mV. In model bench runs at commit ad4fc8a (core extracted) the period's settle came within 1.6 ns of the transistors on both periods at the three corners (604.6 against 603.0 ns on the jumps at tt), where timing the jumps like 3 V steps had left the model 45 to 59 ns early. The rows model_steps_settle and model_jumps_settle hold each period's settle error within 5% of the transistors' settle. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
 
 ## The sequencer
 
@@ -125,7 +125,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` above took 24.0 minutes for `make test` on 8 cores, of which the flow took 109 s of the build and signoff's spec check 21 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at tt and at ff (10.5 minutes each) and rails_first at ff (10.2 minutes), each within its 20-minute budget. The model bench took 6 to 7 minutes at each corner.
+The `.ci/run` above took 24.0 minutes for `make test` on 8 cores, of which the flow took 109 s of the build and signoff's spec check 21 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at tt and at ff (10.5 minutes each) and rails_first at ff (10.2 minutes), each within its 20-minute budget. The model bench took 6 to 7 minutes at each corner. It now runs its two transistor periods side by side, so it holds two cores for most of its run. At commit ad4fc8a, one corner at a time with other simulations keeping a load average of 6 to 9 on the 8 cores, it took 4.8 to 5.5 minutes per corner, and 3.6 to 3.9 minutes in earlier runs of the same fit at a load of about 5. Either is close to the time of one transistor period.
 
 ## Layout of the repository
 
