@@ -16,7 +16,7 @@ SOURCES = {
     "drive": "core extracted", "rails_first": "core extracted", "vdd_first": "core extracted",
     "vdd_fast": "core extracted", "supply_order": "core extracted", "vdd_absent": "core extracted",
     "shifter": "core extracted", "trim": "core extracted", "loop": "core extracted",
-    "startup": "core extracted", "model": "model against core extracted",
+    "startup": "core extracted", "rails_reapplied": "core extracted", "model": "model against core extracted",
     "logic": "RTL", "reset": "routed netlist", "flow": "routed layout",
 }
 
