@@ -3,7 +3,7 @@ drive: 0-3-6-9-6-3-0 at 80 kHz into the piezo load
 .include ../build/soa/drive.save
 
 * reset release, first step, step spacing (21 clocks, the last level 20)
-.param trst=5.01u t0=6.01u tstep=2.1u tend={t0 + 12.5u}
+.param trst=1.01u t0=2.01u tstep=2.1u tend={t0 + 12.5u}
 
 * supplies, stiff, sinking and sourcing
 vvdd vdd 0 {vdd}

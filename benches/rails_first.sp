@@ -2,7 +2,7 @@ rails_first: rails ramp in 10 us, then VDD, rst_n released with VDD
 .include ../spice/lulad.spice
 .include ../build/soa/rails_first.save
 
-.param trst=20u tclk=20u tend=45u
+.param trst=20u tclk=20u tend=38u
 
 * supplies, ramping, stiff, sinking and sourcing
 vvdd vdd 0 pwl(0 0 10u 0 20u {vdd})
@@ -11,7 +11,9 @@ vv6 v6 0 pwl(0 0 10u {v6})
 vv9 v9 0 pwl(0 0 10u {v9})
 
 * host signals follow VDD, 1 ns edges through 200 ohm, clock from VDD up
-vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n)
+* The clock stops after 1 us, once the sequencer has run its reset sequence, so that vbias
+* settles without the short steps of its edges. The sequencer is static and holds its state.
+vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n 10)
 bclk clk_source 0 v=v(vdd)*v(clk_unit)
 rclk clk_source clk 200
 vrst_unit rst_unit 0 pwl(0 0 {trst} 0 {trst + 1n} 1)

@@ -39,7 +39,7 @@ cpiezo piezo 0 68p
 
 .save v(piezo) v(out) v(vdd) v(v3) v(v6) v(v9) v(vref) v(vbias9) v(vbias6)
 .save i(vvdd) i(vv3) i(vv6) i(vv9)
-.tran 5n {tend} 0 100n uic
+.tran 5n {tend} 0 500n uic
 
 .control
 run

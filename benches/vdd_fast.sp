@@ -2,8 +2,8 @@ vdd_fast: rails up, VDD in 1 us, rst_n released after it, then 0-9-0
 .include ../spice/lulad.spice
 .include ../build/soa/vdd_fast.save
 
-* the 0-9-0 command waits out the 20 us that vbias may take to settle after VDD
-.param tvdd=12u tclk=13u trst=14u t9=34u t0=39u tend=44u
+* rst_n and the 0-9-0 command wait out the 20 us that vbias may take to settle after VDD
+.param tvdd=12u tclk=32u trst=33u t9=34u t0=36u tend=38u
 
 * rails ramp in 10 us and settle before VDD, which rises in 1 us
 vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd + 1u} {vdd})
@@ -12,8 +12,11 @@ vv6 v6 0 pwl(0 0 10u {v6})
 vv9 v9 0 pwl(0 0 10u {v9})
 
 * host signals follow VDD, 1 ns edges through 200 ohm
+* The clock runs for 1 us once VDD is up, so that the off-drivers engage while vbias settles,
+* and again from 1 us before rst_n is released.
+vclk_early clk_early 0 pulse(0 1 {tvdd + 1u} 1n 1n 49n 100n 10)
 vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n)
-bclk clk_source 0 v=v(vdd)*v(clk_unit)
+bclk clk_source 0 v=v(vdd)*(v(clk_early) + v(clk_unit))
 rclk clk_source clk 200
 vrst_unit rst_unit 0 pwl(0 0 {trst} 0 {trst + 1n} 1)
 brst rst_source 0 v=v(vdd)*v(rst_unit)

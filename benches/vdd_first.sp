@@ -2,7 +2,7 @@ vdd_first: VDD ramps, then the rails, rst_n released after both
 .include ../spice/lulad.spice
 .include ../build/soa/vdd_first.save
 
-.param trst=25u tclk=24u tend=35u
+.param trst=25u tclk=24u tend=31u
 
 * supplies, ramping, stiff, sinking and sourcing
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -11,8 +11,9 @@ vv6 v6 0 pwl(0 0 10u 0 20u {v6})
 vv9 v9 0 pwl(0 0 10u 0 20u {v9})
 
 * host signals follow VDD, 1 ns edges through 200 ohm
-* The host starts its clock 1 us before it releases rst_n.
-vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n)
+* The host starts its clock 1 us before it releases rst_n, and stops it 1 us after, once the
+* sequencer has run its reset sequence. The sequencer is static and holds its state.
+vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n 20)
 bclk clk_source 0 v=v(vdd)*v(clk_unit)
 rclk clk_source clk 200
 vrst_unit rst_unit 0 pwl(0 0 {trst} 0 {trst + 1n} 1)
