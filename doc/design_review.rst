@@ -58,8 +58,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 8
      - CI time of the whole-circuit benches and of a trim search on the clocked top.
      - degrades CI budget
-     - drive starts with the supplies up under reset, trim runs on the bias blocks only with the codes stepped by alter, and the power-up benches start the host clock when VDD is up (rails_first) or 1 us before rst_n is released (vdd_first).
-     - Run times in the README.
+     - drive starts with the supplies up under reset, trim runs on the bias blocks only with the codes stepped by alter, and the power-up benches clock only where the sequencer acts: rails_first for 1 us from VDD up, vdd_first for 1 us either side of rst_n, and vdd_fast for 1 us from VDD up and again from 1 us before rst_n, which it releases once vbias has settled.
+     - Run times in the README; doc/bench_time.rst compares each shortened bench with its deck at bf90816.
      - met
    * - 9
      - A one-NMOS (seven-device) shifter in the 6 V domain at ss and -40 C sits below threshold and leaks into vbias6 through clamp wells on hv.

@@ -99,6 +99,12 @@ Illegal patterns that left a gate undriven
 Body-resistance nodes in the saved vectors
    A plain "save all" also stores three internal body nodes of every BSIM4 device, about four times the vectors that the safe-operating-area check needs. Fix: the build writes one .save card for each MOS terminal of each whole-circuit bench (python3 -m lulad.netlist).
 
+First clock edge lost from vdd_fast
+   With the host clock started only 1 us before rst_n, itself released once vbias had settled, the worst |Vgd| of vdd_fast at tt_27C_1v80 fell from 9.33 V to 9.09 V (scratch run, core extracted). The old deck's first clock edge came 2 ns after VDD reached its full value, and that edge engages the off-drivers, so xshift6u switched while vbias9 was still far from its target. Fix: the clock also runs for 1 us from the end of the VDD ramp, and the figure returned to 9.3303 V.
+
+A larger maximum step with the clock running
+   With the maximum step of vdd_fast raised from 5 ns to 50 ns for the whole run, the run took 165 s against 243 s at 5 ns at tt_27C_1v80, but between clock edges the step grew to 24 ns. Not used: a clocked bench keeps ngspice's default maximum step, which is its 5 ns print step, and runs its clock for less time instead.
+
 Layout of the core
 ------------------
 

@@ -76,7 +76,9 @@ def write_report(results, path=REPORT):
              f"Made from tree {revision()}, with the converter, its mirror and the floating shifter simulated from "
              "their extracted layouts and every other block from its schematic.", "",
              "Each bench runs once at each crossing, with the specification's limit beside its figure. "
-             "A figure that misses its limit is listed as it came.", ""]
+             "A figure that misses its limit is listed as it came.", "",
+             "doc/bench_time.rst gives the run time of the whole-circuit benches and compares their figures with "
+             "the longer decks of bf90816.", ""]
     for corner, words in CROSSINGS.items():
         lines += [f"{corner}", "-" * len(corner), "", words[0].upper() + words[1:] + ".", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row", "     - Limit",
