@@ -126,7 +126,9 @@ def write_report(results, path=REPORT):
              "Each bench runs once at each crossing, with the specification's limit beside its figure. "
              "A figure that misses its limit is listed as it came. vdd_first_code31 is vdd_first at trim code 31, "
              "and rails_reapplied_2us is rails_reapplied with the rails re-applied in 2 us, faster than the "
-             "specification's 10 us ramp, recorded at tt_27C_1v80 whatever it gives.", ""]
+             "specification's 10 us ramp, recorded at tt_27C_1v80 whatever it gives.", "",
+             "doc/bench_time.rst gives the run time of the whole-circuit benches and compares their figures with "
+             "the longer decks of bf90816.", ""]
     for corner, words in CORNERS.items():
         lines += [f"{corner}", "-" * len(corner), "", words[0].upper() + words[1:] + ".", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row", "     - Limit",
