@@ -2,14 +2,15 @@ rails_reapplied: VDD held, rails removed and re-applied in 10 us at trim code 31
 .include ../spice/lulad.spice
 .include ../build/soa/rails_reapplied.save
 
-* the sequencer stays in reset, at level 0, until the rails are back and vbias has settled
-.param tfall=25u tapply=38u tramp=10u tclk=62u trst=63u t9=64u t0=69u tend=74u
+* The run starts from the operating point with every supply up. The sequencer stays in reset,
+* with no clock, until the rails are back and vbias has settled.
+.param tfall=1u tapply=14u tramp=10u tclk=37u trst=38u t9=39u t0=41u tend=43u
 
 * supplies, 10 us ramps, stiff, sinking and sourcing
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vv3 v3 0 pwl(0 0 10u {v3} {tfall} {v3} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v3})
-vv6 v6 0 pwl(0 0 10u {v6} {tfall} {v6} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v6})
-vv9 v9 0 pwl(0 0 10u {v9} {tfall} {v9} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v9})
+vvdd vdd 0 {vdd}
+vv3 v3 0 pwl(0 {v3} {tfall} {v3} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v3})
+vv6 v6 0 pwl(0 {v6} {tfall} {v6} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v6})
+vv9 v9 0 pwl(0 {v9} {tfall} {v9} {tfall + 10u} 0 {tapply} 0 {tapply + tramp} {v9})
 
 * host signals follow VDD, 1 ns edges through 200 ohm
 vclk_unit clk_unit 0 pulse(0 1 {tclk} 1n 1n 49n 100n)
@@ -43,7 +44,7 @@ cpiezo piezo 0 68p
 
 .save v(piezo) v(out) v(vdd) v(v3) v(v6) v(v9) v(vbias9) v(vbias6) v(level0) v(level1)
 .save i(vvdd) i(vv3) i(vv6) i(vv9)
-.tran 5n {tend} 0 50n uic
+.tran 5n {tend}
 
 .control
 run
