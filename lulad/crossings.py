@@ -108,7 +108,11 @@ def provenance(results):
     if len(trees) == 1:
         return f"Made from tree {next(iter(trees))}"
     parts = [f"{', '.join(dict.fromkeys(benches))} from tree {name}" for name, benches in trees.items()]
-    return "Runs of " + "; ".join(parts) + ","
+    commits = sorted({name.split()[0] for name in trees})
+    same = all(subprocess.run(["git", "diff", "--quiet", commits[0], commit, "--", "spice", "layout"]).returncode == 0
+               for commit in commits[1:])
+    circuit = " The committed spice/ and layout/ of these trees are equal." if same else ""
+    return "Runs of " + "; ".join(parts) + "." + circuit + " Every run was made"
 
 
 def revision():

@@ -56,5 +56,5 @@ def test_provenance_names_each_tree_by_bench(tmp_path, monkeypatch):
     (tmp_path / "drive.ss.tree").write_text("def5678 with uncommitted changes\n")
     results = [("loop", "ff", []), ("loop", "ss", []), ("drive", "ss", []), ("trim", "ss", [])]
     assert crossings.provenance(results) == ("Runs of loop from tree abc1234; drive from tree def5678 with "
-                                             "uncommitted changes; trim from tree unknown,")
+                                             "uncommitted changes; trim from tree unknown. Every run was made")
     assert crossings.provenance(results[:2]) == "Made from tree abc1234"
