@@ -105,6 +105,8 @@ rst_n must be low while VDD rises, and must be asserted before VDD falls, becaus
 
 VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
 
+With VDD held, the rails may be removed and re-applied with ramps of 10 us or slower. While a rail ramps with the sinks on, rail - vbias stays within 0.2 V of its settled value at any trim code (the rails_reapplied rows, at code 31).
+
 To power down, assert rst_n and then remove VDD and the rails in any order. With the rails up and VDD at 0 V every output switch stays off and the rails draw under 1 uA (the vdd_absent rows).
 
 .. image:: power_up.png
@@ -125,7 +127,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. include:: electrical.rst
 
-Every row also holds at the eight corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on an earlier tree with the same analog circuit.
+Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on earlier trees with the same analog circuit.
 
 Behavioural model
 -----------------

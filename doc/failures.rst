@@ -63,6 +63,9 @@ Rail ramp with the sinks already on
 Slow vbias settle after a VDD dip
    In supply_order at ff, 105 C, VDD 1.98 V with passives high, vbias6 took 18.8 us to settle after VDD came back in 1 us from its dip to 1.3 V, against 20 us. The step couples through the compensation capacitor and lifts fb to about 1.73 V, which decays back to vref in about 6 us, and release waits for it. The over node of the sink gate then fell at about 0.25 V/us, because its 70 fF capacitor to VDD was discharged by the difference of two copies of tens of nA, so release came 11.5 us after VDD was back. The fb kick belongs to the drawn converter and mirror and was left. Fix: that capacitor cut to about 20 fF, which still carries over up with a 1 us VDD ramp (vdd_fast). Release now comes about 8.5 us after VDD, and the same run gave 15.9 us with the rail generator's ramp capacitor in place.
 
+Stack nodes of the sink gate left at impossible voltages
+   The first CI run with the shortened benches failed supply_order at ss_n40C_1v62 with 12.26 V of |Vds| and 11.70 V of |Vgd| on XCN3, whose source-side stack node c2 jumped from 9 mV to 12.26 V in one step while vref ramped back and the converter's start-up branch toggled run. Nothing in the 1.62 V domain can drive a node there. c2 and the other stack nodes of lulad_sinkgate carried only sub-femtofarad junctions and no wire-load estimate, and with both neighbours off ngspice kept the charge error of a step on them. The same run gave 10.84 V with a 200 ns maximum step and 6.13 V with 100 ns, so the step size only changed its size. With 1 fF on each c2 still reached 4.99 V. Fix: 3 fF wire-load estimates on the nine stack nodes, as the other schematic blocks carry on theirs. The failing run then kept every stack node between -0.13 and 1.71 V.
+
 Shifters and output stage
 -------------------------
 

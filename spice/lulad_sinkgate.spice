@@ -89,4 +89,17 @@ XCO over vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff, so over falls wit
 
 * ncas to ground while held
 XNH ncas hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire-load estimates on the stack nodes
+* Each otherwise carries only its sub-femtofarad junctions, and ngspice then leaves charge on it
+* while both neighbours are off, up to 12 V in supply_order at ss_n40C_1v62.
+Cc1 c1 vss 3f
+Cc2 c2 vss 3f
+Cl0 l0 vss 3f
+Cl1 l1 vss 3f
+Cl2 l2 vss 3f
+Cl3 l3 vss 3f
+Cp1 p1 vss 3f
+Cen en vss 3f
+Ccs cs vss 3f
 .ends lulad_sinkgate

@@ -66,7 +66,9 @@ The project adds rows of its own.
 
 The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
-Every row is met at the eight crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 65 runs from commits c5ebd89 to f62282e, outside CI). Those trees have this analog circuit. Their sequencer lacks the illegal-pattern terms added since (doc/failures.rst), their shifter bench held its time step at 0.5 ns, and the supply_order run at ff, 105 C, VDD 1.62 V was judged with its settle windows opened at 99.9% rather than 99% of the later supply. The worst figures there are vdd_fast 4.74 V and supply_order 4.87 V (ff, 105 C, VDD 1.62 V), vdd_first 5.18 V (ff, 105 C, VDD 1.98 V, passives high), and the supply_order settle of 18.3 and 18.8 us at that crossing against its 20 us limit.
+A rail that ramps while the sinks are already on (VDD first, or the rails removed and re-applied with VDD held) needs G to rise with A. The rail-side mirror of ib charges a 0.39 pF MIM capacitor from ib to ground on every ramp, and its copy puts the same current into G, which matches G's own capacitance to ground. The current therefore grows with the ramp rate as G's demand does, and rail - vbias stays near its settled value on any ramp of 10 us or slower. The bench rails_reapplied removes the rails and re-applies them in 10 us with VDD held, at trim code 31, then commands 0-9-0, and its rows hold the rise of each rail - vbias above its settled value within 0.2 V. Before the capacitor it rose 0.575 V at tt_27C_1v80 (doc/failures.rst).
+
+Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI from trees cc9fcf6 to acab591, whose spice/ and layout/ are equal to this tree's). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst figures there are |Vgs| of 4.87 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, 4.99 V in supply_order (ninth crossing), 4.93 V in rails_reapplied and 4.77 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 4.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 51 mV and |Vgs| 4.87 V. The supply_order settle reaches 15.9 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 18.8 us before the sink gate's over node was sped up, the 20 us limit, and the review's aim of 15 us, which stays open in signoff/pending.
 
 A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, which has this analog circuit and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
 
@@ -109,7 +111,7 @@ Each block is drawn by a short klayout.db script in layout/ that writes build/gd
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints; it is empty.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the four blocks still to be drawn and their configuration lulad_blocks, the six-level top lulad6, and the settle aim of review finding D4.
 
 | command | what it does |
 |---|---|
@@ -117,7 +119,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
 | `make flow` | places and routes the sequencer with the kit's stock ORFS flow into build/flow (about two minutes) |
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
-| `make crossings` | every block's short bench and the power-up benches at eight corner crossings, and drive at one, into doc/corners.rst (outside CI, about an hour with 5 jobs) |
+| `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs, of which the 46 power-up and drive runs took 24 minutes with 7 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
