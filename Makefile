@@ -73,7 +73,7 @@ plots:
 
 # long runs outside CI, each recorded in doc/
 crossings: deps build
-	$(PYTHON) -m lulad.crossings 6
+	$(PYTHON) -m lulad.crossings 8
 
 reltol: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80 -D reltol=1e-5 --out build/reltol

@@ -127,7 +127,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. include:: electrical.rst
 
-Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on earlier trees with the same analog circuit.
+Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on the tree of that sign-off run.
 
 Behavioural model
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). A review of the finished specification, with runs at crossings and in states the benches did not enter, added four cases (D1 to D4), and the review of the plan for the remaining blocks and the six-level mode added E1 to E4, of which E3 is answered here and the others come with the parts they concern. The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +283,33 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - None.
      - quiescent.
      - met, quiescent 81.3 uW against 77.9 uW before
+   * - D1
+     - A rail ramped with the sinks already on (VDD first, or the rails re-applied with VDD held) lifts rail - vbias about 0.6 V, because G is charged only by ib: 5.47 V at code 31 at ss, 105 C, VDD 1.62 V, passives low, rails +5%.
+     - degrades SOA margin
+     - A 0.39 pF MIM capacitor from ib to ground in lulad_railgen. XPM charges it on a ramp and XPC copies that current into G, so G's charge is supplied in proportion to the ramp rate (doc/failures.rst).
+     - rails_reapplied (rails removed and re-applied in 10 us with VDD held, code 31, then 0-9-0) with |Vgs|, |Vds|, |Vgd| and rise rows at every corner; vdd_first_code31 and rails_reapplied at the nine crossings and the 2 us re-apply at tt in doc/corners.rst.
+     - met, rise at most 0.027 V and |Vgs| 4.88 V in rails_reapplied (ss); at the crossings rise at most 4.0 mV and vdd_first at code 31 at most 4.87 V (5.47 V before); 2 us re-apply at tt 51 mV
+   * - D2
+     - The model settles 45 ns early on jumps (615 against 660 ns at ff_105C_1v98), because jumps reuse the timing of adjacent steps.
+     - degrades the model for timing
+     - Each switch conducts through ron + rvolt abs(v), fitted to block runs of the adjacent steps and of the jumps 0-6-0-9-3-9-0.
+     - The model bench runs a second transistor period of jumps, and the rows model_steps_settle and model_jumps_settle hold each period's settle error within 5%.
+     - met, settle error 0.25% on both periods (tt), against -9.8% on the jumps before
+   * - D3
+     - CI took 24 minutes on 8 cores with three drawn blocks, and the power-up benches held a 5 ns step where nothing switches.
+     - blocks the next blocks and the mode
+     - The power-up benches run the clock only where the sequencer acts, vdd_fast releases rst_n once vbias has settled, runs end once their figures are shown, and supply_order, which has no clock, takes steps of up to 500 ns.
+     - doc/bench_time.rst shows each shortened bench beside its deck at bf90816 at every corner, every figure within 1% (10 mV), and the README gives CI's wall time.
+     - met, make test 13.7 minutes against 24.0, the shortened benches at 39 to 86% of their earlier run time
+   * - D4
+     - The vbias settle after the later supply is 18.3 and 18.8 us at ff, 105 C, VDD 1.98 V, passives high, against 20 us.
+     - degrades margin
+     - The sink gate's over node has a 20 fF capacitor to VDD instead of 70 fF, so release follows the converter's recovery sooner. The rest is the fb kick of the drawn converter on a 1 us VDD step and the 2 uA slew of vbias.
+     - supply_order and the power-up benches at the nine crossings (doc/corners.rst).
+     - open, 15.9 us at ff, 105 C, VDD 1.98 V, passives high against the 15 us aim (18.8 us before, limit 20 us met), listed in signoff/pending
+   * - E3
+     - A larger maximum step alone saves 35 to 50% at best while the clock runs, and lulad6 adds about nine whole-circuit runs.
+     - degrades the CI budget
+     - As D3: the clock runs only where the sequencer acts and each run is cut to what its figures need.
+     - .ci/run's wall time and doc/bench_time.rst.
+     - met, 13.7 minutes on 8 cores with 81 minutes of CPU time

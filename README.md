@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit a022af8 (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). A second run at 3dbb6dc, which differs in code only by a shared reader of the command-bench environment and two parametrised tests, gave the same verdicts and an identical values.csv for both configurations. The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit ca49249 with an empty HOME (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -26,20 +26,20 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | shifter_delay, shifter.delay_ns | at most 25 ns | 6.04 ns | ss |
 | soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.52 / 9.51 V | ss, ff |
 | soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.61 / 9.45 / 9.52 V | tt, ff |
-| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 5.11 / 9.45 / 9.45 V | ff |
+| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 4.54 / 9.45 / 9.45 V | tt, ff |
 | trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
 | trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.470 to 4.519 V | ss, ff |
-| trim_bias9_mismatch | 4.2 to 4.8 V | 4.488 to 4.515 V | 30 dies |
-| trim_bias6_mismatch | 4.2 to 4.8 V | 4.456 to 4.566 V | 30 dies |
-| vbias9 / vbias6 settle, rails first | at most 20 us | 10.5 / 11.0 us | ss |
-| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.33 / 3.50 us | ss |
+| trim_bias9_mismatch | 4.2 to 4.8 V | 4.489 to 4.513 V | 30 dies |
+| trim_bias6_mismatch | 4.2 to 4.8 V | 4.412 to 4.557 V | 30 dies |
+| vbias9 / vbias6 settle, rails first | at most 20 us | 10.6 / 11.1 us | ss |
+| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.55 / 2.56 us | ss |
 | quiescent, drive.quiescent_uw | at most 120 uW | 81.3 uW | tt |
 | drive_power, drive.power_uw | at most 450 uW | 230 uW | tt |
 | converter_phase_margin | at least 45 deg | 63.0 deg | ff |
 | converter_gain_margin | at least 10 dB | 16.0 dB | ff |
 | converter_start, startup.start_us | at most 10 us | 3.48 us | ss |
-| model_agreement, model.power_error_pct | -10 to 10 % | -0.37 to -0.23 % | tt, ss |
-| model_drive_power (stretch), model.drive_power_uw | at most 191 uW | 165.7 uW | ff |
+| model_agreement, model.power_error_pct | -10 to 10 % | -0.32 to -0.29 % | tt, ss |
+| model_drive_power (stretch), model.drive_power_uw | at most 191 uW | 165.8 uW | ff |
 | logic_bench, logic.failures | 0 | 0 | RTL |
 | logic_reset, reset.unknown_outputs | 0 | 0 | routed netlist |
 | flow_routing, flow.route_violations | 0 | 0 | routed layout |
@@ -48,9 +48,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 
 The model rows compare the Verilog-A model, fitted at each corner from block runs of that corner, with a transistor period of the whole circuit at the same corner. The logic rows come from the sequencer's RTL in Icarus, its routed netlist in Icarus with the kit's cell models, and its routed layout in OpenSTA at the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate.
 
-The rows of lulad_core hold each drawn block alone: fshift_delay 6.04 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.456 to 4.566 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block.
+The rows of lulad_core hold each drawn block alone: fshift_delay 6.04 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.412 to 4.557 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block.
 
-The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.394 and 4.562 V (sigma 43 mV) and v6 - vbias6 between 4.412 and 4.562 V (sigma 37 mV). Code 31 gives at most 4.844 V. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, with the same analog circuit as this one).
+The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.392 and 4.566 V (sigma 43 mV) and v6 - vbias6 between 4.386 and 4.557 V (sigma 44 mV). Code 31 gives at most 4.847 V. The dies differ from the earlier run's because each rail generator gained a MIM capacitor, which takes its own mismatch draw. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, with the same analog circuit as this one).
 
 The project adds rows of its own.
 
@@ -58,17 +58,20 @@ The project adds rows of its own.
 |---|---|---|---|
 | vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.46 V | ss, ff |
 | vdd_absent_rail_current | at most 20 uA | 0.143 uA | ff |
-| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.005 V | ff |
-| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.71 ns | tt |
-| vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.73 / 9.51 / 9.52 V | ff |
-| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.56 / 9.61 V | ff |
-| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 15.6 / 16.3 us | ss |
+| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.004 V | ff |
+| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.77 ns | tt |
+| vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.72 / 9.51 / 9.52 V | ff |
+| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.91 / 9.56 / 9.61 V | ff |
+| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 12.8 / 13.4 us | ss |
+| rails_reapplied_vgs / vds / vgd (VDD held, rails removed and re-applied in 10 us, code 31, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.51 / 9.51 V | ss, ff |
+| rails_reapplied_bias9 / bias6_rise (rail - vbias above its settled value after the rails return) | at most 0.2 V | 0.000 / 0.027 V | tt, ss |
+| model_steps_settle / model_jumps_settle (model settle less transistor settle, 0-3-6-9-6-3-0 and 0-6-0-9-3-9-0) | -5 to 5 % | 0.25 / 0.25 % | tt |
 
 The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
 A rail that ramps while the sinks are already on (VDD first, or the rails removed and re-applied with VDD held) needs G to rise with A. The rail-side mirror of ib charges a 0.39 pF MIM capacitor from ib to ground on every ramp, and its copy puts the same current into G, which matches G's own capacitance to ground. The current therefore grows with the ramp rate as G's demand does, and rail - vbias stays near its settled value on any ramp of 10 us or slower. The bench rails_reapplied removes the rails and re-applies them in 10 us with VDD held, at trim code 31, then commands 0-9-0, and its rows hold the rise of each rail - vbias above its settled value within 0.2 V. Before the capacitor it rose 0.575 V at tt_27C_1v80 (doc/failures.rst).
 
-Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI from trees cc9fcf6 to acab591, whose spice/ and layout/ are equal to this tree's). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst figures there are |Vgs| of 4.87 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, 4.99 V in supply_order (ninth crossing), 4.93 V in rails_reapplied and 4.77 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 4.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 51 mV and |Vgs| 4.87 V. The supply_order settle reaches 15.9 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 18.8 us before the sink gate's over node was sped up, the 20 us limit, and the review's aim of 15 us, which stays open in signoff/pending.
+Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI at commit ca49249, the tree of the CI run above). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst figures there are |Vgs| of 4.87 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, 4.99 V in supply_order (ninth crossing), 4.93 V in rails_reapplied and 4.77 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 4.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 51 mV and |Vgs| 4.87 V. The supply_order settle reaches 15.9 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 18.8 us before the sink gate's over node was sped up, the 20 us limit, and the review's aim of 15 us, which stays open in signoff/pending.
 
 A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, which has this analog circuit and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
 
@@ -78,7 +81,7 @@ A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 
 
 ## The model
 
-model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through switch resistances that rise with the voltage across them (ron + rvolt abs(v)), plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the charges, and on those steps and the jumps 0-6-0-9-3-9-0 for the timing), compiles it, and runs it and two transistor periods of the whole circuit, side by side, on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0 at 80 kHz. In the CI run above, made before the jumps were fitted, the model's drive power came within 0.4% of the transistors (150.4 against 151.0 uW at tt), each step's settle within 1 ns, and rail - vbias9 within 1 mV. In model bench runs at commit ad4fc8a (core extracted) the period's settle came within 1.6 ns of the transistors on both periods at the three corners (604.6 against 603.0 ns on the jumps at tt), where timing the jumps like 3 V steps had left the model 45 to 59 ns early. The rows model_steps_settle and model_jumps_settle hold each period's settle error within 5% of the transistors' settle. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
+model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through switch resistances that rise with the voltage across them (ron + rvolt abs(v)), plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the charges, and on those steps and the jumps 0-6-0-9-3-9-0 for the timing), compiles it, and runs it and two transistor periods of the whole circuit, side by side, on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0 at 80 kHz. In the CI run above the model's drive power came within 0.33% of the transistors on 0-3-6-9-6-3-0 (150.5 against 151.0 uW at tt) and within 0.5% on the jumps, each period's settle within 1.6 ns (517.3 against 516.0 ns and 604.6 against 603.0 ns at tt), and rail - vbias9 within 1 mV. Timing the jumps like 3 V steps had left the model 45 to 59 ns early on the jumps (model bench runs at ad4fc8a, core extracted). The rows model_steps_settle and model_jumps_settle hold each period's settle error within 5% of the transistors' settle. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
 
 ## The sequencer
 
@@ -119,7 +122,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
 | `make flow` | places and routes the sequencer with the kit's stock ORFS flow into build/flow (about two minutes) |
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
-| `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs, of which the 46 power-up and drive runs took 24 minutes with 7 jobs) |
+| `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs in about 20 minutes with 8 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
@@ -127,7 +130,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` above took 24.0 minutes for `make test` on 8 cores, of which the flow took 109 s of the build and signoff's spec check 21 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest whole-circuit runs were vdd_fast at tt and at ff (10.5 minutes each) and rails_first at ff (10.2 minutes), each within its 20-minute budget. The model bench took 6 to 7 minutes at each corner. It now runs its two transistor periods side by side, so it holds two cores for most of its run. At commit ad4fc8a, one corner at a time with other simulations keeping a load average of 6 to 9 on the 8 cores, it took 4.8 to 5.5 minutes per corner, and 3.6 to 3.9 minutes in earlier runs of the same fit at a load of about 5. Either is close to the time of one transistor period.
+The `.ci/run` above took 13.7 minutes (821 s) for `make test` on 8 cores, against 24.0 minutes before the whole-circuit benches were shortened. The flow took 98 s of the build, and signoff's spec check of lulad 11.1 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest runs were drive at ff_105C_1v98 and tt_27C_1v80 (5.1 and 5.0 minutes), the model bench at ff_105C_1v98 (5.0 minutes, two ngspice runs at a time) and vdd_fast at tt_27C_1v80 (3.6 minutes), each within its budget. The whole run used 81 minutes of CPU time, so on 2 cores it cannot take less than about 41 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
