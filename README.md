@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit ca49249 with an empty HOME (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit ca49249 with an empty HOME (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). That clone had no shared lock folder beside it, so its lock check was not applicable. A second run at 4610e54, which differs from ca49249 only in documents, plots and the job count of `make crossings`, was made on a clean clone beside the lock folder, passed the lock check, and gave the same verdicts and an identical values.csv for both configurations. The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -130,7 +130,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` above took 13.7 minutes (821 s) for `make test` on 8 cores, against 24.0 minutes before the whole-circuit benches were shortened. The flow took 98 s of the build, and signoff's spec check of lulad 11.1 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest runs were drive at ff_105C_1v98 and tt_27C_1v80 (5.1 and 5.0 minutes), the model bench at ff_105C_1v98 (5.0 minutes, two ngspice runs at a time) and vdd_fast at tt_27C_1v80 (3.6 minutes), each within its budget. The whole run used 81 minutes of CPU time, so on 2 cores it cannot take less than about 41 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` above took 13.7 minutes (821 s) for `make test` on 8 cores, against 24.0 minutes before the whole-circuit benches were shortened. The flow took 98 s of the build, and signoff's spec check of lulad 11.1 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest runs were drive at ff_105C_1v98 and tt_27C_1v80 (5.1 and 5.0 minutes), the model bench at ff_105C_1v98 (5.0 minutes, two ngspice runs at a time) and vdd_fast at tt_27C_1v80 (3.6 minutes), each within its budget. The second run took 11.9 minutes. The first run used 81 minutes of CPU time, so on 2 cores it cannot take less than about 41 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
