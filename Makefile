@@ -2,11 +2,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON)
 SIGNOFF ?= signoff
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-DRAWN = lulad_vtoi lulad_mirror lulad_fshift
+DRAWN = lulad_vtoi lulad_mirror lulad_fshift lulad_shift3
 GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
 MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
 CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
-SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order rails_reapplied)
+SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order rails_reapplied stage)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 
@@ -54,6 +54,16 @@ $(ROUTED): rtl/lulad_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc
 # every MOS terminal of a whole-circuit bench, for the safe-operating-area check
 build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) $(MERGED) lulad/netlist.py
 	$(PYTHON) -m lulad.netlist $@ $< $(CELLS)
+
+# The stage bench drives its shifters from kit buffers, which signoff simulates as Magic extracts them,
+# so their inner nodes are named as in that extraction and not as in the kit's netlist.
+BUFFER = build/extracted/sky130_fd_sc_hd__buf_2.spice
+
+$(BUFFER):
+	$(SIGNOFF) extract signoff/lulad_blocks.toml sky130_fd_sc_hd__buf_2
+
+build/soa/stage.save: benches/stage.sp $(wildcard spice/*.spice) $(MERGED) $(BUFFER) lulad/netlist.py
+	$(PYTHON) -m lulad.netlist $@ $< $(filter-out $(KIT_CELLS),$(CELLS)) $(BUFFER)
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

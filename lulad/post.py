@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the raw file and netlist of one run.
 
-python3 -m lulad.post drive | power_up | vdd_fast | supply_order | vdd_absent, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+python3 -m lulad.post drive | power_up | vdd_fast | supply_order | vdd_absent | rails_reapplied | stage | bias_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
 import os
@@ -76,6 +76,65 @@ def drive(folder):
     lines.append(f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}")
     lines.append(f"quiescent_uw = {worst * 1e6:.6g}")
     return lines + soa_lines(folder, vectors)
+
+
+DRIVERS = ("en9", "off6", "on6", "on3", "off3", "en0")
+STAGE_RAILS = ("v3", "v6", "v9", "v6", "v3", None)
+
+
+def sequences(vectors, gap=0.5e-6):
+    """The first driver edge of each sequence, edges closer than gap taken as one sequence."""
+    time, half = vectors["time"], raw.voltage(vectors, "vdd") / 2
+    edges = []
+    for name in DRIVERS:
+        high = raw.voltage(vectors, name) > half
+        edges += [float(time[index]) for index in np.flatnonzero(np.diff(high.astype(int))) + 1]
+    firsts = []
+    for edge in sorted(edges):
+        if not firsts or edge - last > gap:
+            firsts.append(edge)
+        last = edge
+    return firsts
+
+
+def stage(folder):
+    vectors = raw.read(folder / "stage.raw")
+    time, out = vectors["time"], raw.voltage(vectors, "piezo")
+    firsts = sequences(vectors)
+    # S0 is turned on once before the steps, to set the load at 0 V
+    if len(firsts) != len(STAGE_RAILS) + 1:
+        raise ValueError(f"the bench should drive one preset and six sequences, and {len(firsts)} were found")
+    starts = [edge - 100e-9 for edge in firsts[1:]]
+    ends = starts[1:] + [float(time[-1])]
+    lines, settles, previous = [], [], "0"
+    for start, stop, rail in zip(starts, ends, STAGE_RAILS):
+        settle = measure.settle_time(time, out, target(vectors, rail, stop), start, stop)
+        settles.append(settle)
+        lines.append(f"step {previous} to {rail or '0'}: settled {settle * 1e9:.1f} ns after {start * 1e6:.3f} us")
+        previous = rail or "0"
+    lines.append(f"settle_ns = {max(settles) * 1e9:.6g}")
+    return lines + soa_lines(folder, vectors)
+
+
+def bias_up(folder):
+    worst, lines = {}, []
+    for order in ("rails_first", "vdd_first"):
+        vectors = raw.read(folder / f"bias_up_{order}.raw")
+        time = vectors["time"]
+        ramp_end = supplies_up(vectors, ("vvdd", "vv6", "vv9"))
+        for name in ("vbias9", "vbias6"):
+            settle = settle_shown(time, raw.voltage(vectors, name), ramp_end,
+                                  f"{order}: {name} is not shown settled: it entered its final band less than 5 us before the run ended")
+            lines.append(f"{order}: {name} settled {settle * 1e6:.3f} us after the supplies were up at {ramp_end * 1e6:.3f} us")
+            worst[name] = max(worst.get(name, 0.0), settle)
+        for line in bias_peaks(vectors):
+            lines.append(f"{order}: {line}")
+        for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
+            peak = float(np.max(raw.voltage(vectors, rail) - raw.voltage(vectors, bias)))
+            worst[f"{bias}_peak"] = max(worst.get(f"{bias}_peak", peak), peak)
+    lines += [f"{name}_settle_us = {worst[name] * 1e6:.6g}" for name in ("vbias9", "vbias6")]
+    lines += [f"bias9_peak_v = {worst['vbias9_peak']:.6g}", f"bias6_peak_v = {worst['vbias6_peak']:.6g}"]
+    return lines
 
 
 def settle_shown(time, volts, start, refusal):
@@ -221,7 +280,7 @@ def supplies_up(vectors, sources):
 
 def main(argv):
     benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
-               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied}
+               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied, "stage": stage, "bias_up": bias_up}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

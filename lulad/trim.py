@@ -19,8 +19,8 @@ SEARCH_TEMP = 27.0
 ON_STATE_TOLERANCE = 0.01
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim" / "search.sp"
-# schematic-only blocks of the bias chain, taken from spice/ where the netlist handed over lacks them
-SCHEMATIC_ONLY = ("lulad_railgen", "lulad_sinkgate")
+# blocks of the bias chain, taken from their extraction (make netlists) where the netlist handed over lacks them
+BIAS_CHAIN = ("lulad_vtoi", "lulad_mirror", "lulad_railgen", "lulad_sinkgate")
 
 READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 # a failed gmin stepping is not an error while a later method converges, but the
@@ -82,19 +82,22 @@ def control_script(vdd, temperatures):
     return "\n".join(lines)
 
 
-def schematic_includes(netlist):
-    """The schematics of the bias chain's undrawn blocks that the configuration did not hand over."""
+def block_includes(netlist):
+    """The extracted netlists of the bias chain's blocks that the configuration did not hand over."""
     text = Path(netlist).read_text(errors="replace")
     lines = []
-    for cell in SCHEMATIC_ONLY:
+    for cell in BIAS_CHAIN:
         if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
-            lines.append(f'.include "{ROOT / "spice" / (cell + ".spice")}"')
+            extracted = ROOT / "build" / "merged" / f"{cell}.spice"
+            if not extracted.is_file():
+                raise TrimError(f"{cell} is not in the netlist handed over, and {extracted} is missing (make netlists)")
+            lines.append(f'.include "{extracted}"')
     return "\n".join(lines)
 
 
 def write_deck(path, header, netlist, vdd, temperatures, template=TEMPLATE):
     text = Path(template).read_text()
-    text = text.format(header=header, netlist=netlist, schematics=schematic_includes(netlist),
+    text = text.format(header=header, netlist=netlist, blocks=block_includes(netlist),
                        control=control_script(vdd, temperatures))
     Path(path).write_text(text)
 

@@ -16,8 +16,4 @@ XPA na vdd v3 v3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 * output buffer
 XBP out na v3 v3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBN out na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire-load estimates
-Cna na vss 3f
-Cnb nb vss 3f
 .ends lulad_shift3

@@ -345,3 +345,70 @@ def test_supply_windows_start_at_the_later_rise_and_end_at_each_fall():
 def test_supply_windows_need_a_rise():
     with pytest.raises(ValueError, match="must start below"):
         post.supply_windows(np.arange(3.0), [np.array([1.8, 1.8, 1.8])])
+
+
+# stage bench
+
+def stage_vectors(sequence=SEQUENCE, slow_step=3):
+    """The drive stimulus with its level pins replaced by the six drivers: S0 preset, then one edge
+    group a step, the first edge of each group 100 ns after the step's start."""
+    vectors = drive_vectors(sequence, slow_step=slow_step, offset=0.0)
+    time = vectors["time"]
+    for name in post.DRIVERS:
+        vectors[f"v({name})"] = np.zeros_like(time)
+    vectors["v(en0)"] = np.where((time > 0.3e-6) & (time < START + 100e-9), 1.8, 0.0)
+    for index in range(len(sequence)):
+        edge = START + index * STEP + 100e-9
+        name = post.DRIVERS[index % 5]
+        vectors[f"v({name})"] = np.where((time > edge) & (time < edge + 150e-9), 1.8, vectors[f"v({name})"])
+    return vectors
+
+
+def test_stage_settle_from_100_ns_before_the_first_driver_edge(tmp_path):
+    result = figures(post.stage(_folder(tmp_path / "stage", stage_vectors(), "stage.raw")))
+    slow = DELAY + 1.5 * TAU * math.log(3.0 / 0.06)
+    assert result["settle_ns"] == pytest.approx(slow * 1e9, rel=2e-3)
+    assert result["vgs_max_v"] == pytest.approx(4.5)
+
+
+def test_stage_sequences_group_close_edges():
+    found = post.sequences(stage_vectors())
+    assert len(found) == 7
+    for index, at in enumerate(found[1:]):
+        assert at == pytest.approx(START + index * STEP + 100e-9, abs=2e-9)
+
+
+def test_stage_needs_a_preset_and_six_sequences(tmp_path):
+    folder = _folder(tmp_path / "short", stage_vectors(SEQUENCE[:5], slow_step=0), "stage.raw")
+    with pytest.raises(ValueError, match="six sequences"):
+        post.stage(folder)
+
+
+# bias chain alone
+
+def bias_up_vectors(rails_first, settle, across=4.5):
+    time = np.linspace(0.0, 60e-6, 60_001)
+    vdd_start, rail_start = (10e-6, 0.0) if rails_first else (0.0, 10e-6)
+    vectors = {"time": time}
+    for name, volts, start in (("vdd", 1.8, vdd_start), ("v6", 6.0, rail_start), ("v9", 9.0, rail_start)):
+        vectors[f"v({name})"] = volts * np.clip((time - start) / 10e-6, 0.0, 1.0)
+    elapsed = np.clip(time - 20e-6, 0.0, None)
+    for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
+        vectors[f"v({bias})"] = vectors[f"v({rail})"] - across * (1 - np.exp(-elapsed / (settle / math.log(across / 0.05))))
+    return vectors
+
+
+def test_bias_up_takes_the_worse_order(tmp_path):
+    write(tmp_path / "bias_up_rails_first.raw", bias_up_vectors(True, 6e-6))
+    write(tmp_path / "bias_up_vdd_first.raw", bias_up_vectors(False, 9e-6, 4.6))
+    result = figures(post.bias_up(tmp_path))
+    assert result["vbias9_settle_us"] == pytest.approx(9.0, rel=2e-3)
+    assert result["vbias6_settle_us"] == pytest.approx(9.0, rel=2e-3)
+    assert result["bias9_peak_v"] == pytest.approx(4.6, rel=1e-3)
+    assert result["bias6_peak_v"] == pytest.approx(4.6, rel=1e-3)
+
+
+def test_bias_up_needs_both_orders(tmp_path):
+    write(tmp_path / "bias_up_rails_first.raw", bias_up_vectors(True, 6e-6))
+    with pytest.raises(ValueError, match="no such"):
+        post.bias_up(tmp_path)

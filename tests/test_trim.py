@@ -158,7 +158,12 @@ def test_missing_environment_exits_nonzero(monkeypatch):
 
 # the undrawn blocks' schematics where the netlist lacks them
 
-def test_deck_takes_each_schematic_only_when_missing(tmp_path):
+def test_deck_takes_each_extraction_only_when_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    merged = tmp_path / "build" / "merged"
+    merged.mkdir(parents=True)
+    for cell in trim.BIAS_CHAIN:
+        (merged / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     alone = tmp_path / "alone.spice"
@@ -166,14 +171,23 @@ def test_deck_takes_each_schematic_only_when_missing(tmp_path):
     some = tmp_path / "some.spice"
     some.write_text(alone.read_text() + ".SUBCKT lulad_railgen rail vss ia ib ic vbias\n.ends\n")
     whole = tmp_path / "whole.spice"
-    whole.write_text(some.read_text() + ".subckt lulad_sinkgate vdd vss vref d1 su nbias ncas hold\n.ends\n")
-    generator = str(trim.ROOT / "spice" / "lulad_railgen.spice")
-    gate = str(trim.ROOT / "spice" / "lulad_sinkgate.spice")
-    for netlist, expected in ((alone, (1, 1)), (some, (0, 1)), (whole, (0, 0))):
+    whole.write_text(some.read_text() + ".subckt lulad_sinkgate vdd vss vref d1 su nbias ncas hold\n"
+                     ".ends\n.subckt lulad_mirror\n.ends\n")
+    paths = [str(merged / f"{cell}.spice") for cell in ("lulad_mirror", "lulad_railgen", "lulad_sinkgate")]
+    for netlist, expected in ((alone, (1, 1, 1)), (some, (1, 0, 1)), (whole, (0, 0, 0))):
         deck = tmp_path / f"{netlist.stem}.sp"
         trim.write_deck(deck, header, netlist, 1.8, [27.0])
         text = deck.read_text()
-        assert (text.count(generator), text.count(gate)) == expected
+        assert tuple(text.count(path) for path in paths) == expected
+        assert str(merged / "lulad_vtoi.spice") not in text
+
+
+def test_deck_refuses_a_missing_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    netlist = tmp_path / "alone.spice"
+    netlist.write_text(".subckt lulad_vtoi vdd vss vref pg fb itail d1 su\n.ends\n")
+    with pytest.raises(trim.TrimError, match="make netlists"):
+        trim.write_deck(tmp_path / "trim.sp", tmp_path / "header.spice", netlist, 1.8, [27.0])
 
 
 def test_deck_needs_its_netlist(tmp_path):

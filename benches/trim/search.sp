@@ -1,7 +1,7 @@
 lulad trim search on one die
 .include "{header}"
 .include "{netlist}"
-{schematics}
+{blocks}
 
 VDD vdd 0 {{vdd}}
 V9 v9 0 {{v9}}
