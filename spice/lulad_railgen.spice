@@ -35,9 +35,4 @@ XCL vss ia vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4
 
 * hold capacitor
 XCH vbias rail sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-
-* wire-load estimates
-CWA a vss 10f
-CWG g vss 5f
-CWV vbias vss 10f
 .ends lulad_railgen
