@@ -95,7 +95,7 @@ Each is a patch that signoff applies to a copy of the project, and each was caug
 |---|---|---|
 | tests/faults/small_miller_capacitor.patch (lulad_core) | the converter's Miller capacitor drawn as 16 x 16 um | vtoi_phase_margin |
 | tests/faults/trim_bit_on_wrong_source.patch (lulad_core) | a trim bit wired to the wrong source in the mirror's layout | LVS |
-| tests/faults/long_generator_segment.patch (lulad) | one segment of the generators' R2 string entered with l=1843 for 843, which moves the model's Vbias offset by a fifth, beyond the trim | trim_bias9 |
+| tests/faults/short_generator_segments.patch (lulad) | the generators' R2 segments sized at l=623 for 843 and drawn to that size, so LVS still matches, which moves the model's Vbias offset by a quarter, beyond the trim | trim_bias9 |
 | tests/faults/lost_dead_time.patch (lulad) | the sequencer engages the new on-driver on the second edge | logic_bench |
 
 ## Drawn blocks
