@@ -43,13 +43,4 @@ XW3D w3c v3 w3d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 XW3E w3d v3 w3e vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW3F w3e v3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire-load estimates
-Cg6 g6 vss 10f
-Cg3 g3 vss 10f
-Cn6d n6d vss 3f
-Cm6d m6d vss 5f
-Cl6a l6a vss 5f
-Cl6b l6b vss 5f
-Cl6c l6c vss 5f
-Cm3u m3u vss 5f
 .ends lulad_outstage
