@@ -1,8 +1,10 @@
 lulad converter loop gain, broken at pg
 .include ../spice/lulad_vtoi.spice
 .include ../spice/lulad_mirror.spice
-.include ../spice/lulad_sinkgate.spice
-.include ../spice/lulad_railgen.spice
+
+* blocks drawn outside the core, from their extraction where a configuration does not list them
+.include ../build/merged/lulad_sinkgate.spice
+.include ../build/merged/lulad_railgen.spice
 
 * supplies and code 16
 VDD vdd 0 {vdd}

@@ -1,11 +1,13 @@
 shifter: floating shifters in the 9 V and 6 V domains into the output stage
 .include ../spice/lulad_fshift.spice
-.include ../spice/lulad_shift3.spice
-.include ../spice/lulad_outstage.spice
 .include ../spice/lulad_vtoi.spice
 .include ../spice/lulad_mirror.spice
-.include ../spice/lulad_sinkgate.spice
-.include ../spice/lulad_railgen.spice
+
+* blocks drawn outside the core, from their extraction where a configuration does not list them
+.include ../build/merged/lulad_shift3.spice
+.include ../build/merged/lulad_outstage.spice
+.include ../build/merged/lulad_sinkgate.spice
+.include ../build/merged/lulad_railgen.spice
 
 .include shifter_stage.inc
 

@@ -123,7 +123,7 @@ Both biases are set by one 5-bit code from a resistor ratio. The code covers -7.
 Electrical characteristics
 --------------------------
 
-Every row of the specification and the project's own rows, with the worst figure over the corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98 (or over 30 mismatch dies at tt_27C_1v80), from the sign-off run named in the README. "core extracted" means the converter, its mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic with estimated wire loads. The logic rows come from the RTL, the routed netlist and the routed layout of the sequencer.
+Every row of the specification and the project's own rows, with the worst figure over the corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98 (or over 30 mismatch dies at tt_27C_1v80), from the sign-off run named in the README. "analog extracted" means all seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) simulated from their extracted layouts, and the sequencer from its synthesised netlist on the kit's cells. The logic rows come from the RTL, the routed netlist and the routed layout of the sequencer.
 
 .. include:: electrical.rst
 
@@ -190,4 +190,4 @@ The model does not cover power-up, supply order, reset, the safe operating area 
 Not covered
 -----------
 
-Noise is not simulated. The rails are ideal sources in every bench, so their own impedance and ripple are not covered. The sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer are simulated from their schematics with estimated wire loads, not from a layout. The transistor benches use the sequencer as mapped by its own synthesis script onto the kit's cells, not the routed netlist of the flow, which only the reset test and the timing rows use. Antenna rules, density and the macro's top-level layout are not checked. The mismatch runs cover 30 dies in CI and 200 dies of the trim outside CI.
+Noise is not simulated. The rails are ideal sources in every bench, so their own impedance and ripple are not covered. Every analog block is simulated from its own extracted layout, but the wiring between blocks is still an estimate, as the macro's top level is not drawn. The transistor benches use the sequencer as mapped by its own synthesis script onto the kit's cells, not the routed netlist of the flow, which only the reset test and the timing rows use. Antenna rules, density and the macro's top-level layout are not checked. The mismatch runs cover 30 dies in CI and 200 dies of the trim outside CI.

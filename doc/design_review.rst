@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). A review of the finished specification, with runs at crossings and in states the benches did not enter, added four cases (D1 to D4), and the review of the plan for the remaining blocks and the six-level mode added E1 to E4, of which E3 is answered here and the others come with the parts they concern. The state column gives the result of the sign-off run recorded in the README, with the converter, the mirror array and the floating shifters simulated from their extracted layouts and every other block from its schematic.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). A review of the finished specification, with runs at crossings and in states the benches did not enter, added four cases (D1 to D4), and the review of the plan for the remaining blocks and the six-level mode added E1 to E4, of which E3 and E4 are answered here and E1 and E2 come with the six-level mode. The state column gives the result of the sign-off run that answered each row. Since E4, every analog block is simulated from its extracted layout, and the run recorded in the README meets every row again, with D4's aim still open.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - As D3: the clock runs only where the sequencer acts and each run is cut to what its figures need.
      - .ci/run's wall time and doc/bench_time.rst.
      - met, 13.7 minutes on 8 cores with 81 minutes of CPU time
+   * - E4
+     - The plan put M6d and its limiter in the output stage's v9 n-well, but they are NMOS devices in the substrate, and XI6P needs a well at v6.
+     - would fail LVS or DRC
+     - Only S9, S6, M6u and S6's weak pulls share the v9 well. XI6P shares a v6 well with M3u and the S3 limiter, whose bodies are also at v6, and every NMOS device sits in a p-tap compartment of the substrate.
+     - DRC and LVS of lulad_outstage in lulad_blocks, and every whole-circuit row with the output stage extracted.
+     - met, no DRC error in the kit's KLayout deck or Magic's full rules, 30 devices and 12 ports matched

@@ -132,6 +132,39 @@ Dummies that LVS keeps
 Body ties of the isolated cascodes
    Magic joins a p-well pocket to its body tap only within about 1.1 um of the device. The cascodes' p-taps sit 0.5 um from their diffusion, so each body extracts on its own source.
 
+Layout of the rest of the macro
+-------------------------------
+
+A schematic-only fault once its block was drawn
+   The planted fault of lulad that entered one R2 segment of the rail generator as l=1843 patched only the schematic. With the generator simulated from its extraction, signoff refused the extracted netlist as no extraction of the patched schematic, so trim_bias9 came out not measured, which is no catch. Fix: the fault sizes all six segments at l=623 and the serpentine is drawn to that size, so LVS still matches and the trim bench misses its row (3.56 V after the trim at tt_27C_1v80, code 31).
+
+Implants between separate diffusions
+   In the 3 V shifter and the output stage, devices on separate diffusions 0.6 to 1 um apart left psdm and nsdm gaps under their 0.38 um spacing and hvntm gaps under its 0.7 um spacing. Fix: each implant is drawn over its diffusions with those gaps closed.
+
+Node names of the stage bench's buffers
+   The first stage run found no voltage on the inner node of the sequencer-type buffers. In a configuration of kind analog signoff simulates kit cells as Magic extracts them, where the node is a_27_47 and not the kit netlist's a_27_47#, so the safe-operating-area list named nodes that did not exist. Fix: the stage bench's list is written from signoff's own extraction of the buffer.
+
+Rail generator spacing
+   The 2 um link XRL had an rpm box 1.09 um wide against 1.27 um, its head sat 0.42 um from the substrate tap against 0.48 um (Magic only) with its psdm 0.095 um from the tap's, the ib via stack sat 0.9 um from the ramp capacitor where the bottom plate needs 1.2 um to other met3 and Magic 1.34 um, and 0.33 um met3 landing pads under via3 were below the minimum area. Each was mended in the script.
+
+Length of a bent resistor
+   Magic reads each U-bend of the serpentine, at a 1.0 um leg pitch, as one pitch of length, so a segment of n legs of length h extracts as n h + (n - 1) um. Each R2 segment is 11 legs of 75.725 um (842.975 um against 843 um) and XRT 4 legs of 78.75 um (318 um), with contact heads only at the segment ends, so the schematic keeps its lengths.
+
+Output stage wiring
+   The first layouts of the output stage had the hold row 0.11 um from its tap strip, ring splits drawn across each other because they were not sorted, li slivers at the ring corners, met2 around a single via1/via2 stack short of its 0.085 um enclosure (reported by KLayout as via2.5), the g3 trunk 0.3 um from the 4 um met3 out bus where wide metal needs 0.4 um, short met1 enclosures at stack ends, and gate pads 0.115 um from straps on 0.28 um stripes. The first LVS found v6 shorted to vbias6 where the vbias6 track under the limiter crossed the gate line of the stack. Each was mended in the script.
+
+Resistor values of the sink gate
+   The divider's comment gave about 18 Mohm, but res_high_po_0p69 simulates at about 471 ohm/um plus a 525 ohm head, so its 6393 um come to about 3.0 Mohm and draw 0.6 uA from VDD. Drawn as equal straight segments, each with its own heads, the divider and the tail would have simulated high. Fix: the schematic lists the drawn segments, each shortened so that every resistor keeps its earlier value with its heads (XRA1 4 x 61.66 um, XRA2 17 x 61.01 um, XRB1 to XRB4 21 x 59.51 um, XRT1 and XRT2 9 x 57.90 um), and the comment gives 3.0 Mohm.
+
+Fingers that LVS accepts and the copy does not
+   XPD and XPO of the sink gate, drawn as four 5 um fingers, passed LVS and merged to w=20 nf=4, but they then carried 24% more current than one 20 um finger (93 against 75 nA at ss_n40C_1v62), as their copy of the OTA's load finger no longer matched. over rested at 0.57 V instead of 0.12 V, and supply_order at ss_n40C_1v62 failed, with vbias9 not settled after the return at 82 us. Fix: single 20 um fingers, as the converter's load fingers are drawn.
+
+Stack nodes of the sink gate without their estimates
+   With the 3 fF estimates removed and the first compact stacks drawn (about 0.05 fF of wiring and 0.12 um2 of diffusion on each inner node), supply_order at ss_n40C_1v62 left c1 at 4.7 V, c2 at 7.0 V and en at 7.8 V in a 1.62 V domain. None of the safe-operating-area rows is exceeded by such a node, so only a probe of the nodes showed it. On c1 and c2 it was trapezoidal ringing on an isolated node, gone under gear. On en, the node inside the 30 um sink (20 um and 10 um, as the kit has no model above l = 20 um), it was the charge of the two channels forming while nbias rose, landing on a node with nearly no capacitance, and it stayed under gear. Fix: small PMOS keepers pull each inner node of the two NMOS stacks to VDD while the device below it is off, an NMOS pulls p1 down through l3 while its pull-ups are off, and a PMOS with its gate on nbias clamps en until nbias is up. The logic is unchanged and the keepers carry no static current. In the same run every stack node then stayed between -0.66 V and VDD + 0.56 V. The keepers' wiring gives those nodes 4 to 9 fF, and a probe run of the final extraction with the keepers deleted and their wiring kept was also clean, so the keepers are not the only cure in that run.
+
+Sink gate spacing
+   met3 islands under the MIM connections were below the 0.24 um2 minimum area (m3.6), and the via2 strapping a MIM bottom plate sat 0.05 um from capm where 0.1 um is needed (capm.8). Both were mended in the script.
+
 Behavioural model
 -----------------
 

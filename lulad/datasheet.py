@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # what each bench simulates
 SOURCES = {
-    "drive": "core extracted", "rails_first": "core extracted", "vdd_first": "core extracted",
-    "vdd_fast": "core extracted", "supply_order": "core extracted", "vdd_absent": "core extracted",
-    "shifter": "core extracted", "trim": "core extracted", "loop": "core extracted",
-    "startup": "core extracted", "rails_reapplied": "core extracted", "model": "model against core extracted",
+    "drive": "analog extracted", "rails_first": "analog extracted", "vdd_first": "analog extracted",
+    "vdd_fast": "analog extracted", "supply_order": "analog extracted", "vdd_absent": "analog extracted",
+    "shifter": "analog extracted", "trim": "analog extracted", "loop": "analog extracted",
+    "startup": "analog extracted", "rails_reapplied": "analog extracted", "model": "model against analog extracted",
     "logic": "RTL", "reset": "routed netlist", "flow": "routed layout",
 }
 

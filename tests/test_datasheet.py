@@ -29,7 +29,7 @@ def test_a_row_with_no_value_is_not_measured():
 def test_pipes_are_escaped_and_the_source_named():
     row = {"name": "v", "figure": "drive.vgs_max_v", "max": 5.5, "unit": "V", "about": "largest |Vgs|"}
     text = datasheet.table([row], {"v": [("tt", 4.6)]})
-    assert "\\|Vgs\\|" in text and "core extracted" in text and "4.6 V" in text
+    assert "\\|Vgs\\|" in text and "analog extracted" in text and "4.6 V" in text
 
 
 def test_an_unknown_bench_fails():

@@ -107,10 +107,20 @@ Each block is drawn by a short klayout.db script in layout/ that writes build/gd
 | lulad_vtoi | 93.7 x 72.9 um | input pair ABBAABBA over BAABBAAB, load pair ABBAABBAABBA, R1 as 24 interleaved 52 um segments with a dummy at each end |
 | lulad_mirror | 275.5 x 165.8 um | point-symmetric array of two-finger 1.08/3 um units with dummy rows and columns, interleaved 9 V and 6 V sinks, cascodes in isolated p-wells in one deep n-well |
 | lulad_fshift | 21.7 x 7.2 um | each clamp in its own n-well tied to its source, n-wells at different potentials 2.0 um apart, a 50 fF MIM from out to hv over the latch |
+| lulad_railgen | 77.6 x 103.0 um | R2 as one serpentine of six 11-leg segments over an n-well tied to the rail, with a dummy leg at each side and the tap resistor at its end, under the 5 pF hold MIM; replica diode and follower side by side in the same orientation; the clamp in its own n-well at vbias; the rail well 1 um inside each side edge, so two copies side by side keep 2 um between their wells |
+| lulad_sinkgate | 130.0 x 113.0 um | divider and tail as segmented resistors in one array; the lockout pair ABBA between the divider's ra and nd taps; NMOS in a p-tap ring, PMOS in one n-well at VDD; the three MIM capacitors beside hold, over and released |
+| lulad_shift3 | 21.8 x 10.1 um | input inverter in a VDD n-well 2 um from the v3 well; latch and output buffer in the v3 well, the buffer on the side of out; the 20 um channel of the pull-up that acts without VDD sets the width |
+| lulad_outstage | 46.2 x 29.3 um | S9, S6, M6u and S6's weak pulls in one v9 n-well; XI6P, M3u and the S3 limiter (body at v6) in a v6 n-well 3.8 um away; each well in an n-tap ring and the NMOS devices in three p-tap compartments; out on a 3.95 um met3 bus, 2.5 mA/um at 10 mA against the 6.8 mA/um average that the kit's technology LEF gives for met3 at 90 C (it gives none at 105 C) |
+
+The four blocks drawn after the core, and the rail generator's R2 in particular, keep their schematic sizes: Magic counts each bend of the serpentine at its 1 um pitch as 1 um of length, so each R2 segment of 11 legs of 75.725 um extracts as 842.975 um against 843 um. The sink gate's resistors are listed in its schematic segment by segment, as drawn, because each segment carries its own contact heads.
 
 ![lulad_vtoi](doc/lulad_vtoi_layout.png)
 ![lulad_mirror](doc/lulad_mirror_layout.png)
 ![lulad_fshift](doc/lulad_fshift_layout.png)
+![lulad_railgen](doc/lulad_railgen_layout.png)
+![lulad_sinkgate](doc/lulad_sinkgate_layout.png)
+![lulad_shift3](doc/lulad_shift3_layout.png)
+![lulad_outstage](doc/lulad_outstage_layout.png)
 
 ## Use
 
