@@ -93,7 +93,7 @@ A change runs three clock edges. The first samples the command and releases the 
    * - timing derate
      - 0.95 early, 1.05 late
 
-Measured from a level change to the output inside 60 mV of its new rail, a step takes the wait for the next rising edge, two clocks, and about 220 ns of slew and settle (516 ns at tt with the change 90 ns before an edge).
+Measured from a level change to the output inside 60 mV of its new rail, a step takes the wait for the next rising edge, two clocks, and about 220 ns of slew and settle (518 ns at tt with the change 90 ns before an edge).
 
 .. image:: drive_settle.png
    :width: 800
@@ -185,7 +185,7 @@ The last column is the model as fitted before rvolt was added (adjacent 3 V step
 .. image:: model.png
    :width: 800
 
-The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps, which the drive power on the jumps period confirms within 0.6%.
+The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps. With every analog block extracted, the drive power on the jumps period comes within 2.7% of the transistors (ff_105C_1v98, the sign-off run named in the README), against 0.6% with only the core drawn.
 
 Not covered
 -----------

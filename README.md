@@ -16,30 +16,30 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit ca49249 with an empty HOME (`make test`, then `signoff run` on signoff/lulad.toml and on signoff/lulad_core.toml, both with the verdict SIGNOFF PASS). That clone had no shared lock folder beside it, so its lock check was not applicable. A second run at 4610e54, which differs from ca49249 only in documents, plots and the job count of `make crossings`, was made on a clean clone beside the lock folder, passed the lock check, and gave the same verdicts and an identical values.csv for both configurations. The converter, its mirror array and the floating shifters are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and every other block (the sink gate, the rail generators, the 3 V shifters, the output stage and the sequencer) from its schematic with estimated wire loads. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical, drive.hold_error_mv | at most 60 mV | 0.013 mV | tt |
-| function, drive.hold_error_mv | at most 60 mV | 0.029 mV | ff |
-| step_settle, drive.settle_ns | at most 1000 ns | 573 ns | ff |
-| shifter_delay, shifter.delay_ns | at most 25 ns | 6.04 ns | ss |
-| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.73 / 9.52 / 9.51 V | ss, ff |
-| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.61 / 9.45 / 9.52 V | tt, ff |
-| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 4.54 / 9.45 / 9.45 V | tt, ff |
+| function_typical, drive.hold_error_mv | at most 60 mV | 0.017 mV | tt |
+| function, drive.hold_error_mv | at most 60 mV | 0.044 mV | ff |
+| step_settle, drive.settle_ns | at most 1000 ns | 571 ns | ff |
+| shifter_delay, shifter.delay_ns | at most 25 ns | 6.30 ns | ss |
+| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.82 / 9.52 / 9.51 V | ss, ff |
+| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.63 / 9.45 / 9.50 V | ff |
+| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 4.55 / 9.45 / 9.45 V | ss, ff |
 | trim_bias9, trim.bias9_v | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
-| trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.470 to 4.519 V | ss, ff |
-| trim_bias9_mismatch | 4.2 to 4.8 V | 4.489 to 4.513 V | 30 dies |
-| trim_bias6_mismatch | 4.2 to 4.8 V | 4.412 to 4.557 V | 30 dies |
-| vbias9 / vbias6 settle, rails first | at most 20 us | 10.6 / 11.1 us | ss |
-| vbias9 / vbias6 settle, VDD first | at most 20 us | 2.55 / 2.56 us | ss |
+| trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.469 to 4.519 V | ss, ff |
+| trim_bias9_mismatch | 4.2 to 4.8 V | 4.489 to 4.518 V | 30 dies |
+| trim_bias6_mismatch | 4.2 to 4.8 V | 4.445 to 4.548 V | 30 dies |
+| vbias9 / vbias6 settle, rails first | at most 20 us | 11.3 / 11.8 us | ss |
+| vbias9 / vbias6 settle, VDD first | at most 20 us | 3.05 / 2.89 us | ss |
 | quiescent, drive.quiescent_uw | at most 120 uW | 81.3 uW | tt |
 | drive_power, drive.power_uw | at most 450 uW | 230 uW | tt |
-| converter_phase_margin | at least 45 deg | 63.0 deg | ff |
-| converter_gain_margin | at least 10 dB | 16.0 dB | ff |
-| converter_start, startup.start_us | at most 10 us | 3.48 us | ss |
-| model_agreement, model.power_error_pct | -10 to 10 % | -0.32 to -0.29 % | tt, ss |
-| model_drive_power (stretch), model.drive_power_uw | at most 191 uW | 165.8 uW | ff |
+| converter_phase_margin | at least 45 deg | 62.8 deg | ff |
+| converter_gain_margin | at least 10 dB | 16.1 dB | ff |
+| converter_start, startup.start_us | at most 10 us | 3.98 us | ss |
+| model_agreement, model.power_error_pct | -10 to 10 % | -0.30 to -0.26 % | ff, ss |
+| model_drive_power (stretch), model.drive_power_uw | at most 191 uW | 165.9 uW | ff |
 | logic_bench, logic.failures | 0 | 0 | RTL |
 | logic_reset, reset.unknown_outputs | 0 | 0 | routed netlist |
 | flow_routing, flow.route_violations | 0 | 0 | routed layout |
@@ -48,24 +48,38 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 
 The model rows compare the Verilog-A model, fitted at each corner from block runs of that corner, with a transistor period of the whole circuit at the same corner. The logic rows come from the sequencer's RTL in Icarus, its routed netlist in Icarus with the kit's cell models, and its routed layout in OpenSTA at the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate.
 
-The rows of lulad_core hold each drawn block alone: fshift_delay 6.04 ns (ss), vtoi_phase_margin 63.0 deg (ff) and mirror_trim_bias6_mismatch 4.412 to 4.557 V over 30 dies, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each block.
+The rows of lulad_core and lulad_blocks hold each drawn block alone, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for each of the seven blocks.
 
-The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.392 and 4.566 V (sigma 43 mV) and v6 - vbias6 between 4.386 and 4.557 V (sigma 44 mV). Code 31 gives at most 4.847 V. The dies differ from the earlier run's because each rail generator gained a MIM capacitor, which takes its own mismatch draw. The production trim found codes 16, 14 and 18 at tt, ss and ff. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, with the same analog circuit as this one).
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| fshift_delay, shifter.delay_ns (lulad_core) | at most 25 ns | 6.30 ns | ss |
+| vtoi_phase_margin, loop.phase_margin_deg (lulad_core) | at least 45 deg | 62.8 deg | ff |
+| mirror_trim_bias6_mismatch (lulad_core) | 4.2 to 4.8 V | 4.445 to 4.548 V | 30 dies |
+| railgen_trim_bias9, trim.bias9_v (lulad_blocks) | 4.2 to 4.8 V | 4.477 to 4.527 V | ss, ff |
+| sinkgate_vbias9_settle, bias_up.vbias9_settle_us (lulad_blocks) | at most 20 us | 11.1 us | ss |
+| shift3_settle and outstage_settle, stage.settle_ns (lulad_blocks) | at most 1000 ns | 581 ns | ff |
+| outstage_vgs, stage.vgs_max_v (lulad_blocks) | at most 5.5 V | 4.82 V | ss |
+
+The bench stage drives the six shifters and the output stage through 0-3-6-9-6-3-0 from sequencer-type buffers, with the bias chain of drawn blocks settled by the operating point, and times each step from 100 ns before the first driver edge of its sequence. The bench bias_up runs the bias chain alone (converter, mirror, sink gate and both generators), with VDD and the rails each ramped in 10 us, once in each order, and gives the worse order's settle after the later supply.
+
+The trim bench also prints the untrimmed spread. On the 30 dies at tt, v9 - vbias9 at code 16 lies between 4.404 and 4.546 V (sigma 41 mV) and v6 - vbias6 between 4.393 and 4.550 V (sigma 40 mV). Code 31 gives at most 4.851 V. The production trim found codes 16, 14 and 18 at tt, ss and ff, and codes 14 to 21 on the 30 dies. The dies differ from earlier runs because the drawn blocks hold other devices (segmented resistors, keepers and fingers), which take other mismatch draws. The 200-die run of `make mismatch-trim` is in [doc/mismatch.rst](doc/mismatch.rst) (codes 9 to 22, code 31 at most 4.956 V, tree c5ebd89, with the generators and the sink gate still schematics).
 
 The project adds rows of its own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.46 V | ss, ff |
-| vdd_absent_rail_current | at most 20 uA | 0.143 uA | ff |
-| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.004 V | ff |
-| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.77 ns | tt |
-| vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.72 / 9.51 / 9.52 V | ff |
-| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.91 / 9.56 / 9.61 V | ff |
-| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 12.8 / 13.4 us | ss |
+| vdd_absent_rail_current | at most 20 uA | 0.144 uA | ff |
+| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.006 V | ff |
+| shifter_delay_mismatch (30 dies) | at most 25 ns | 4.99 ns | tt |
+| vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.69 / 9.51 / 9.51 V | ff |
+| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.89 / 9.56 / 9.61 V | ff |
+| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 14.2 / 14.8 us | ss |
 | rails_reapplied_vgs / vds / vgd (VDD held, rails removed and re-applied in 10 us, code 31, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.51 / 9.51 V | ss, ff |
-| rails_reapplied_bias9 / bias6_rise (rail - vbias above its settled value after the rails return) | at most 0.2 V | 0.000 / 0.027 V | tt, ss |
-| model_steps_settle / model_jumps_settle (model settle less transistor settle, 0-3-6-9-6-3-0 and 0-6-0-9-3-9-0) | -5 to 5 % | 0.25 / 0.25 % | tt |
+| rails_reapplied_bias9 / bias6_rise (rail - vbias above its settled value after the rails return) | at most 0.2 V | 0.000 / 0.027 V | ss |
+| model_steps_settle / model_jumps_settle (model settle less transistor settle, 0-3-6-9-6-3-0 and 0-6-0-9-3-9-0) | -5 to 5 % | 0.43 / 0.15 % | ff, tt |
+
+Against the run at ca49249, which had only the core drawn, the figures that moved most are slower bias settles and a slower start: supply_order at ss 12.8 to 14.2 us (vbias9) and 13.4 to 14.8 us (vbias6), rails_first at ss 10.6 to 11.3 us and 11.1 to 11.8 us, vdd_first at ss 2.55 to 3.05 us, converter_start at ss 3.48 to 3.98 us, and the shifter delay at ss 6.04 to 6.30 ns. Scratch runs of the sink gate alone in supply_order gave about 1.3 us of the first change, from the wiring on its slow nodes (about 24 fF on e and 18 fF on over), and of the output stage alone 0.21 ns of shifter delay at tt, from the wiring on the switch gates. The other changes were not traced to one block.
 
 The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
@@ -73,7 +87,7 @@ A rail that ramps while the sinks are already on (VDD first, or the rails remove
 
 Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI at commit ca49249, the tree of the CI run above). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst figures there are |Vgs| of 4.87 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, 4.99 V in supply_order (ninth crossing), 4.93 V in rails_reapplied and 4.77 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 4.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 51 mV and |Vgs| 4.87 V. The supply_order settle reaches 15.9 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 18.8 us before the sink gate's over node was sped up, the 20 us limit, and the review's aim of 15 us, which stays open in signoff/pending.
 
-A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, which has this analog circuit and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at the CI's 1e-4.
+A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, with only the core drawn and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at 1e-4 on the same tree.
 
 ![The drive bench at tt_27C_1v80: the output through 0-3-6-9-6-3-0 with the current drawn from each supply](doc/drive_steps.png)
 
@@ -81,7 +95,7 @@ A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 
 
 ## The model
 
-model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through switch resistances that rise with the voltage across them (ron + rvolt abs(v)), plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the charges, and on those steps and the jumps 0-6-0-9-3-9-0 for the timing), compiles it, and runs it and two transistor periods of the whole circuit, side by side, on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0 at 80 kHz. In the CI run above the model's drive power came within 0.33% of the transistors on 0-3-6-9-6-3-0 (150.5 against 151.0 uW at tt) and within 0.5% on the jumps, each period's settle within 1.6 ns (517.3 against 516.0 ns and 604.6 against 603.0 ns at tt), and rail - vbias9 within 1 mV. Timing the jumps like 3 V steps had left the model 45 to 59 ns early on the jumps (model bench runs at ad4fc8a, core extracted). The rows model_steps_settle and model_jumps_settle hold each period's settle error within 5% of the transistors' settle. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
+model/lulad.va is an event-free Verilog-A model for OpenVAF. Its delays are six-stage lag chains with a sharpening threshold, and it draws the load's charge through switch resistances that rise with the voltage across them (ron + rvolt abs(v)), plus a fitted charge per switch edge from each supply. The command bench `model` (python3 -m lulad.model) fits it at each corner from that corner's block runs (the bias chain at all 32 trim codes for the Vbias offset, the shifters and output stage on adjacent 3 V steps for the charges, and on those steps and the jumps 0-6-0-9-3-9-0 for the timing), compiles it, and runs it and two transistor periods of the whole circuit, side by side, on 0-3-6-9-6-3-0 and on 0-6-0-9-3-9-0 at 80 kHz. In the CI run above the model's drive power came within 0.31% of the transistors on 0-3-6-9-6-3-0 (150.7 against 151.1 uW at tt), and within 2.7% on the jumps (920.8 against 946.2 uW at ff, against 0.5% in the run at ca49249 with only the core drawn), each period's settle within 2.5 ns (518.7 against 517.6 ns and 586.1 against 585.2 ns at tt), and rail - vbias9 within 1 mV. Timing the jumps like 3 V steps had left the model 45 to 59 ns early on the jumps (model bench runs at ad4fc8a, core extracted). The rows model_steps_settle and model_jumps_settle hold each period's settle error within 5% of the transistors' settle. The model's header states what it reproduces and where it stops, and [doc/datasheet.rst](doc/datasheet.rst) gives its equations.
 
 ## The sequencer
 
@@ -97,6 +111,7 @@ Each is a patch that signoff applies to a copy of the project, and each was caug
 | tests/faults/trim_bit_on_wrong_source.patch (lulad_core) | a trim bit wired to the wrong source in the mirror's layout | LVS |
 | tests/faults/short_generator_segments.patch (lulad) | the generators' R2 segments sized at l=623 for 843 and drawn to that size, so LVS still matches, which moves the model's Vbias offset by a quarter, beyond the trim | trim_bias9 |
 | tests/faults/lost_dead_time.patch (lulad) | the sequencer engages the new on-driver on the second edge | logic_bench |
+| tests/faults/shift3_inb_track_short.patch (lulad_blocks) | the inb track of the 3 V shifter's layout stops one stripe short of the via over the inb pull-down's gate, leaving that gate open | LVS |
 
 ## Drawn blocks
 
@@ -124,7 +139,7 @@ The four blocks drawn after the core, and the rail generator's R2 in particular,
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the four blocks still to be drawn and their configuration lulad_blocks, the six-level top lulad6, and the settle aim of review finding D4.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the six-level top lulad6 and the settle aim of review finding D4.
 
 | command | what it does |
 |---|---|
@@ -140,7 +155,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` above took 13.7 minutes (821 s) for `make test` on 8 cores, against 24.0 minutes before the whole-circuit benches were shortened. The flow took 98 s of the build, and signoff's spec check of lulad 11.1 minutes, where signoff runs benches and corners side by side and each ngspice run takes one core. The slowest runs were drive at ff_105C_1v98 and tt_27C_1v80 (5.1 and 5.0 minutes), the model bench at ff_105C_1v98 (5.0 minutes, two ngspice runs at a time) and vdd_fast at tt_27C_1v80 (3.6 minutes), each within its budget. The second run took 11.9 minutes. The first run used 81 minutes of CPU time, so on 2 cores it cannot take less than about 41 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` above took 13.0 minutes (779 s) for `make test` on 8 cores, with all seven analog blocks drawn and three configurations, against 13.7 minutes for the run at ca49249 with three blocks drawn and two configurations, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 59 s of the build, signoff's spec check of lulad 10.8 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the slowest runs were vdd_fast at each corner and drive at ff_105C_1v98 (about 4 minutes each) and the model bench (about 5.7 minutes, two ngspice runs at a time), each within its budget. The runs of the three configurations add up to 77 minutes, so with the model bench's second run the CPU time is near 90 minutes, and on 2 cores CI cannot take less than about 45 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
