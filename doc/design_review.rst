@@ -306,7 +306,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - degrades margin
      - The sink gate's over node has a 20 fF capacitor to VDD instead of 70 fF, so release follows the converter's recovery sooner. The rest is the fb kick of the drawn converter on a 1 us VDD step and the 2 uA slew of vbias.
      - supply_order and the power-up benches at the nine crossings (doc/corners.rst).
-     - open, 15.9 us at ff, 105 C, VDD 1.98 V, passives high against the 15 us aim (18.8 us before, limit 20 us met), listed in signoff/pending
+     - open, 18.0 us at ff, 105 C, VDD 1.98 V, passives high against the 15 us aim with all seven analog blocks extracted (15.9 us with only the core drawn, 18.8 us before the fix, limit 20 us met), listed in signoff/pending
    * - E3
      - A larger maximum step alone saves 35 to 50% at best while the clock runs, and lulad6 adds about nine whole-circuit runs.
      - degrades the CI budget

@@ -58,3 +58,12 @@ def test_provenance_names_each_tree_by_bench(tmp_path, monkeypatch):
     assert crossings.provenance(results) == ("Runs of loop from tree abc1234; drive from tree def5678 with "
                                              "uncommitted changes; trim from tree unknown. Every run was made")
     assert crossings.provenance(results[:2]) == "Made from tree abc1234"
+
+
+def test_circuit_names_extracted_and_schematic_cells(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["lulad_vtoi", "lulad_railgen", "lulad_seq"]\n'
+                      '[[cell]]\nname = "lulad_seq"\nschematic = "seq.spice"\n'
+                      '[[cell]]\nname = "lulad_vtoi"\nextracted = "vtoi.spice"\n')
+    assert crossings.circuit(config) == ("with lulad_vtoi simulated from their extracted layouts, lulad_railgen "
+                                         "from their schematics, and the sequencer from its synthesised netlist")

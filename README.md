@@ -85,7 +85,7 @@ The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails 
 
 A rail that ramps while the sinks are already on (VDD first, or the rails removed and re-applied with VDD held) needs G to rise with A. The rail-side mirror of ib charges a 0.39 pF MIM capacitor from ib to ground on every ramp, and its copy puts the same current into G, which matches G's own capacitance to ground. The current therefore grows with the ramp rate as G's demand does, and rail - vbias stays near its settled value on any ramp of 10 us or slower. The bench rails_reapplied removes the rails and re-applies them in 10 us with VDD held, at trim code 31, then commands 0-9-0, and its rows hold the rise of each rail - vbias above its settled value within 0.2 V. Before the capacitor it rose 0.575 V at tt_27C_1v80 (doc/failures.rst).
 
-Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI at commit ca49249, the tree of the CI run above). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst figures there are |Vgs| of 4.87 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, 4.99 V in supply_order (ninth crossing), 4.93 V in rails_reapplied and 4.77 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 4.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 51 mV and |Vgs| 4.87 V. The supply_order settle reaches 15.9 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 18.8 us before the sink gate's over node was sped up, the 20 us limit, and the review's aim of 15 us, which stays open in signoff/pending.
+Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI on the trees 1db9f09 and 6c44a2d, whose spice/ and layout/ are those of the CI run above, all seven analog blocks extracted; 1db9f09 carried an uncommitted change to this README only). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst |Vgs| figures are 4.97 V in supply_order (ninth crossing), 4.93 V in rails_reapplied (ss, 105 C, VDD 1.62 V, rails -5%), 4.90 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, and 4.76 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 6.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 50 mV and |Vgs| 4.87 V. The supply_order settle reaches 18.0 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 15.9 us with only the core drawn, 18.8 us before the sink gate's over node was sped up, and the 20 us limit. The review's aim of 15 us stays open in signoff/pending.
 
 A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, with only the core drawn and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at 1e-4 on the same tree.
 
