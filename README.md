@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, the same figures for every row of the three configurations and an identical electrical table, in 737 s of `make test`. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
