@@ -127,10 +127,9 @@ def bias_up(folder):
                                   f"{order}: {name} is not shown settled: it entered its final band less than 5 us before the run ended")
             lines.append(f"{order}: {name} settled {settle * 1e6:.3f} us after the supplies were up at {ramp_end * 1e6:.3f} us")
             worst[name] = max(worst.get(name, 0.0), settle)
-        for line in bias_peaks(vectors):
-            lines.append(f"{order}: {line}")
-        for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
-            peak = float(np.max(raw.voltage(vectors, rail) - raw.voltage(vectors, bias)))
+        found = peaks(vectors)
+        lines += [f"{order}: {line}" for line in peak_lines(found)]
+        for bias, (_, peak, _) in found.items():
             worst[f"{bias}_peak"] = max(worst.get(f"{bias}_peak", peak), peak)
     lines += [f"{name}_settle_us = {worst[name] * 1e6:.6g}" for name in ("vbias9", "vbias6")]
     lines += [f"bias9_peak_v = {worst['vbias9_peak']:.6g}", f"bias6_peak_v = {worst['vbias6_peak']:.6g}"]
@@ -158,13 +157,22 @@ def power_up(folder):
     return lines + soa_lines(folder, vectors)
 
 
-def bias_peaks(vectors):
-    lines = []
+def peaks(vectors):
+    """{bias: (rail, peak of rail - bias, its time)} for both domains."""
+    found = {}
     for rail, bias in (("v9", "vbias9"), ("v6", "vbias6")):
         across = raw.voltage(vectors, rail) - raw.voltage(vectors, bias)
         index = int(np.argmax(across))
-        lines.append(f"{rail} - {bias} peaks at {across[index]:.4f} V at {vectors['time'][index] * 1e6:.3f} us")
-    return lines
+        found[bias] = (rail, float(across[index]), float(vectors["time"][index]))
+    return found
+
+
+def peak_lines(found):
+    return [f"{rail} - {bias} peaks at {peak:.4f} V at {at * 1e6:.3f} us" for bias, (rail, peak, at) in found.items()]
+
+
+def bias_peaks(vectors):
+    return peak_lines(peaks(vectors))
 
 
 def vdd_fast(folder):
