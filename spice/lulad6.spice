@@ -18,12 +18,12 @@ xshift7u vdd vss v9 vbias9 off7 p7u lulad_fshift
 xshift5u vdd vss v9 vbias9 off5 p5u lulad_fshift
 
 * 7.2 V domain shifters
-xshift7d vdd vss v7p2 vbias7 on7 p7d lulad_fshift
-xshift3u vdd vss v7p2 vbias7 on3 p3u lulad_fshift
+xshift7d vdd vss v7p2 vbias7 on7 p7d lulad6_fshift
+xshift3u vdd vss v7p2 vbias7 on3 p3u lulad6_fshift
 
 * 5.4 V domain shifters
-xshift5d vdd vss v5p4 vbias5 on5 p5d lulad_fshift
-xshift1u vdd vss v5p4 vbias5 on1 p1u lulad_fshift
+xshift5d vdd vss v5p4 vbias5 on5 p5d lulad6_fshift
+xshift1u vdd vss v5p4 vbias5 on1 p1u lulad6_fshift
 
 * bottom shifters
 xshift3d vdd vss v3p6 off3 p3d lulad_shift3
