@@ -5,6 +5,7 @@ corner's own temperature. Every reading comes from one ngspice run, because
 a reset would draw new mismatch terms.
 """
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -18,11 +19,24 @@ HIGHEST_CODE = 31
 SEARCH_TEMP = 27.0
 ON_STATE_TOLERANCE = 0.01
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "benches" / "trim" / "search.sp"
-# blocks of the bias chain, taken from their extraction (make netlists) where the netlist handed over lacks them
-BIAS_CHAIN = ("lulad_vtoi", "lulad_mirror", "lulad_railgen", "lulad_sinkgate")
 
-READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    template: Path
+    biases: tuple  # (figure, rail, bias node), the code searched on the first
+    # blocks of the bias chain, taken from their extraction (make netlists) where the netlist handed over lacks them
+    chain: tuple = ("lulad_vtoi", "lulad_mirror", "lulad_railgen", "lulad_sinkgate")
+
+
+DESIGNS = {
+    "lulad": Design(ROOT / "benches" / "trim" / "search.sp", (("bias9", "v9", "vbias9"), ("bias6", "v6", "vbias6"))),
+    "lulad6": Design(ROOT / "benches" / "lulad6" / "trim.sp",
+                     (("bias9", "v9", "vbias9"), ("bias7", "v7p2", "vbias7"), ("bias5", "v5p4", "vbias5"))),
+}
+LULAD = DESIGNS["lulad"]
+
+READING = re.compile(r"^(reading|repeat)\s+(\S+)\s+(\S+)((?:\s+\S+)+?)\s*$")
 # a failed gmin stepping is not an error while a later method converges, but the
 # transient fallback after source stepping can leave the converter in a false state
 SIMULATOR_ERROR = re.compile(
@@ -56,37 +70,37 @@ def pin_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
 
 
-def step(vdd, temperature, code, label="reading"):
+def step(vdd, temperature, code, label="reading", design=LULAD):
     lines = [f"alter vt{bit} dc={level:g}" for bit, level in enumerate(pin_levels(code, vdd))]
+    lines.append("op")
+    lines += [f"let {figure} = v({rail}) - v({bias})" for figure, rail, bias in design.biases]
+    values = " ".join(f"$&{figure}" for figure, _, _ in design.biases)
     return lines + [
-        "op",
-        "let bias9 = v(v9) - v(vbias9)",
-        "let bias6 = v(v6) - v(vbias6)",
         "let feedback = v(fb)",
         "let reference = v(vref)",
-        f'echo "{label} {temperature:g} {code} $&bias9 $&bias6 $&feedback $&reference"',
+        f'echo "{label} {temperature:g} {code} {values} $&feedback $&reference"',
         "destroy all",
     ]
 
 
-def control_script(vdd, temperatures):
+def control_script(vdd, temperatures, design=LULAD):
     lines = []
     for temperature in temperatures:
         lines.append(f"option temp={temperature:g}")
         for code in CODES:
-            lines += step(vdd, temperature, code)
+            lines += step(vdd, temperature, code, design=design)
 
     # back at the search temperature, code 16 must read exactly as before, or the die has changed
     lines.append(f"option temp={temperatures[0]:g}")
-    lines += step(vdd, temperatures[0], NOMINAL_CODE, "repeat")
+    lines += step(vdd, temperatures[0], NOMINAL_CODE, "repeat", design)
     return "\n".join(lines)
 
 
-def block_includes(netlist):
+def block_includes(netlist, design=LULAD):
     """The extracted netlists of the bias chain's blocks that the configuration did not hand over."""
     text = Path(netlist).read_text(errors="replace")
     lines = []
-    for cell in BIAS_CHAIN:
+    for cell in design.chain:
         if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
             extracted = ROOT / "build" / "merged" / f"{cell}.spice"
             if not extracted.is_file():
@@ -95,15 +109,15 @@ def block_includes(netlist):
     return "\n".join(lines)
 
 
-def write_deck(path, header, netlist, vdd, temperatures, template=TEMPLATE):
-    text = Path(template).read_text()
-    text = text.format(header=header, netlist=netlist, blocks=block_includes(netlist),
-                       control=control_script(vdd, temperatures))
+def write_deck(path, header, netlist, vdd, temperatures, design=LULAD):
+    text = Path(design.template).read_text()
+    text = text.format(header=header, netlist=netlist, blocks=block_includes(netlist, design),
+                       control=control_script(vdd, temperatures, design))
     Path(path).write_text(text)
 
 
-def parse(text, temperatures):
-    """{(temperature, code): (bias9, bias6)} from an ngspice log, checked for errors and the on state."""
+def parse(text, temperatures, design=LULAD):
+    """{(temperature, code): (bias9, bias6, ...)} from an ngspice log, checked for errors and the on state."""
     errors = [line.strip() for line in text.splitlines() if SIMULATOR_ERROR.search(line)]
     if errors:
         raise TrimError(f"ngspice reported an error: {errors[0]}")
@@ -115,13 +129,16 @@ def parse(text, temperatures):
             continue
         try:
             temperature, code = float(match[2]), int(match[3])
-            bias9, bias6, feedback, reference = map(float, match.group(4, 5, 6, 7))
+            values = [float(value) for value in match[4].split()]
         except ValueError:
             raise TrimError(f"unreadable trim reading: {line.strip()!r}") from None
+        if len(values) != len(design.biases) + 2:
+            raise TrimError(f"unreadable trim reading: {line.strip()!r}")
+        *biases, feedback, reference = values
         if abs(feedback / reference - 1) > ON_STATE_TOLERANCE:
             raise TrimError(f"converter off its on state at {temperature:g} C, code {code}: "
                             f"fb = {feedback:g} V against vref = {reference:g} V")
-        (readings if match[1] == "reading" else repeats)[temperature, code] = (bias9, bias6)
+        (readings if match[1] == "reading" else repeats)[temperature, code] = tuple(biases)
 
     missing = [(temperature, code) for temperature in temperatures for code in CODES
                if (float(temperature), code) not in readings]
@@ -139,17 +156,15 @@ def parse(text, temperatures):
     return readings
 
 
-def figures(readings, corner_temp):
+def figures(readings, corner_temp, design=LULAD):
     code = search(lambda code: readings[SEARCH_TEMP, code][0])
     at_corner = {code: readings[float(corner_temp), code] for code in CODES}
-    return {
-        "trim_code": code,
-        "bias9_v": at_corner[code][0],
-        "bias6_v": at_corner[code][1],
-        "untrimmed_bias9_v": at_corner[NOMINAL_CODE][0],
-        "untrimmed_bias6_v": at_corner[NOMINAL_CODE][1],
-        "code31_bias9_v": at_corner[HIGHEST_CODE][0],
-    }
+    names = [figure for figure, _, _ in design.biases]
+    results = {"trim_code": code}
+    results.update({f"{name}_v": at_corner[code][index] for index, name in enumerate(names)})
+    results.update({f"untrimmed_{name}_v": at_corner[NOMINAL_CODE][index] for index, name in enumerate(names)})
+    results[f"code31_{names[0]}_v"] = at_corner[HIGHEST_CODE][0]
+    return results
 
 
 def simulate(deck, log):
@@ -170,7 +185,11 @@ def environment():
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
-def main():
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in DESIGNS):
+        print(f"usage: python3 -m lulad.trim [{'|'.join(DESIGNS)}]", file=sys.stderr)
+        return 2
+    design = DESIGNS[argv[0] if argv else "lulad"]
     try:
         folder, header, netlist, vdd, corner_temp = environment()
     except (KeyError, ValueError) as error:
@@ -180,8 +199,8 @@ def main():
     temperatures = [SEARCH_TEMP] if corner_temp == SEARCH_TEMP else [SEARCH_TEMP, corner_temp]
     deck, log = folder / "trim.sp", folder / "trim.log"
     try:
-        write_deck(deck, header, netlist, vdd, temperatures)
-        results = figures(parse(simulate(deck, log), temperatures), corner_temp)
+        write_deck(deck, header, netlist, vdd, temperatures, design)
+        results = figures(parse(simulate(deck, log), temperatures, design), corner_temp, design)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -192,4 +211,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

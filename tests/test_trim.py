@@ -153,7 +153,7 @@ def test_converter_off_state_fails():
 def test_missing_environment_exits_nonzero(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert trim.main() != 0
+    assert trim.main([]) != 0
 
 
 # the undrawn blocks' schematics where the netlist lacks them
@@ -162,7 +162,7 @@ def test_deck_takes_each_extraction_only_when_missing(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     merged = tmp_path / "build" / "merged"
     merged.mkdir(parents=True)
-    for cell in trim.BIAS_CHAIN:
+    for cell in trim.LULAD.chain:
         (merged / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
@@ -193,3 +193,27 @@ def test_deck_refuses_a_missing_extraction(tmp_path, monkeypatch):
 def test_deck_needs_its_netlist(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim.write_deck(tmp_path / "trim.sp", tmp_path / "header.spice", tmp_path / "absent.spice", 1.8, [27.0])
+
+
+# the six-level design reads three generators
+
+def test_three_generators_read_and_trim_on_the_first():
+    design = trim.DESIGNS["lulad6"]
+    lines = []
+    for code in trim.CODES:
+        lines.append(f"reading 27 {code} {4.2 + 0.02 * code} {4.21 + 0.02 * code} {4.19 + 0.02 * code} 1.2 1.2")
+    lines.append(f"repeat 27 16 {4.2 + 0.02 * 16} {4.21 + 0.02 * 16} {4.19 + 0.02 * 16} 1.2 1.2")
+    results = trim.figures(trim.parse("\n".join(lines), [27], design), 27, design)
+    assert results["trim_code"] == 15
+    assert results["bias7_v"] == pytest.approx(4.51)
+    assert results["untrimmed_bias5_v"] == pytest.approx(4.51)
+    assert "bias6_v" not in results
+
+
+def test_a_reading_short_of_a_generator_is_refused():
+    with pytest.raises(trim.TrimError, match="unreadable"):
+        trim.parse("reading 27 0 4.2 4.2 1.2 1.2", [27], trim.DESIGNS["lulad6"])
+
+
+def test_an_unknown_design_is_refused():
+    assert trim.main(["lulad4"]) == 2
