@@ -10,7 +10,7 @@ SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 
-.PHONY: all deps build seq flow gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
+.PHONY: all deps build seq seq6 flow gds netlists pictures test drive crossings reltol mismatch-trim mismatch-vdd-absent clean
 
 # keep the layouts and extractions that the sign-off reads
 .SECONDARY:
@@ -20,9 +20,11 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: seq flow netlists $(SAVES)
+build: seq seq6 flow netlists $(SAVES)
 
 seq: build/seq/lulad_seq.spice
+
+seq6: build/seq6/lulad6_seq.spice
 
 gds: $(GDS)
 
@@ -43,7 +45,10 @@ pictures: $(GDS)
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 build/seq/lulad_seq.spice: rtl/lulad_seq.sv rtl/synth.sh
-	bash rtl/synth.sh build/seq
+	bash rtl/synth.sh lulad_seq build/seq
+
+build/seq6/lulad6_seq.spice: rtl/lulad6_seq.sv rtl/synth.sh
+	bash rtl/synth.sh lulad6_seq build/seq6
 
 # the sequencer placed and routed by the kit's stock ORFS flow, about two minutes
 flow: $(ROUTED)

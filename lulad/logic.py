@@ -1,7 +1,8 @@
 """Self-checking sequencer bench in Icarus, printed as the figure logic.failures.
 
 Sources are taken from the working directory, which is the project's root
-under signoff and a patched copy of it under a planted fault.
+under signoff and a patched copy of it under a planted fault. The top is
+lulad_seq unless another is named, and its bench is tb/<top>_tb.sv.
 """
 
 import os
@@ -11,9 +12,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-SOURCES = ("rtl/lulad_seq.sv", "tb/lulad_seq_tb.sv")
-IMAGE = "lulad_seq_tb.vvp"
-LOG = "lulad_seq_tb.log"
+TOP = "lulad_seq"
 COMPILE_TIMEOUT_S = 60
 RUN_TIMEOUT_S = 120
 
@@ -34,10 +33,19 @@ def failure_count(log, returncode):
     return int(counts[0])
 
 
-def run(workdir, root=Path(".")):
+def files(top):
+    """Sources, image and log of a top's bench."""
+    return (f"rtl/{top}.sv", f"tb/{top}_tb.sv"), f"{top}_tb.vvp", f"{top}_tb.log"
+
+
+SOURCES, IMAGE, LOG = files(TOP)
+
+
+def run(workdir, root=Path("."), top=TOP):
     workdir = Path(workdir)
-    image = workdir / IMAGE
-    sources = [str(Path(root) / source) for source in SOURCES]
+    sources, image, log_file = files(top)
+    image = workdir / image
+    sources = [str(Path(root) / source) for source in sources]
 
     try:
         compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *sources],
@@ -53,18 +61,23 @@ def run(workdir, root=Path(".")):
     except subprocess.TimeoutExpired:
         raise BenchError(f"vvp ran past {RUN_TIMEOUT_S} s") from None
     log = simulated.stdout + simulated.stderr
-    (workdir / LOG).write_text(log)
+    (workdir / log_file).write_text(log)
     return failure_count(log, simulated.returncode), log
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and not re.fullmatch(r"\w+", argv[0])):
+        sys.exit("usage: python3 -m lulad.logic [TOP]")
+    top = argv[0] if argv else TOP
+
     workdir = os.environ.get("SIGNOFF_DIR")
     try:
         if workdir:
-            count, log = run(workdir)
+            count, log = run(workdir, top=top)
         else:
             with tempfile.TemporaryDirectory() as scratch:
-                count, log = run(scratch)
+                count, log = run(scratch, top=top)
     except (BenchError, OSError) as error:
         sys.exit(f"logic: {error}")
 

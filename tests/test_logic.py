@@ -12,22 +12,22 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "logic"
 
 
-def stand_in(folder, case):
+def stand_in(folder, case, top="lulad_seq"):
     """A project root holding the real sequencer and a stand-in bench."""
-    (folder / "rtl").mkdir()
-    (folder / "tb").mkdir()
-    shutil.copy(ROOT / "rtl" / "lulad_seq.sv", folder / "rtl" / "lulad_seq.sv")
-    shutil.copy(CASES / f"{case}.sv", folder / "tb" / "lulad_seq_tb.sv")
+    (folder / "rtl").mkdir(exist_ok=True)
+    (folder / "tb").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "rtl" / f"{top}.sv", folder / "rtl" / f"{top}.sv")
+    shutil.copy(CASES / f"{case}.sv", folder / "tb" / f"{top}_tb.sv")
     work = folder / "work"
-    work.mkdir()
+    work.mkdir(exist_ok=True)
     return work
 
 
-def command(folder):
+def command(folder, *arguments):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     environment["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, "-m", "lulad.logic"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, "-m", "lulad.logic", *arguments], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=60)
 
 
 # count parsing
@@ -111,3 +111,45 @@ def test_command_exits_nonzero_on_fatal(tmp_path):
     run = command(tmp_path)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# the top named on the command line
+
+def test_named_top_takes_its_own_bench(tmp_path):
+    stand_in(tmp_path, "uncounted")
+    stand_in(tmp_path, "counted", top="lulad6_seq")
+    run = command(tmp_path, "lulad6_seq")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "failures = 3\n"
+
+
+def test_default_top_is_lulad_seq(tmp_path):
+    stand_in(tmp_path, "counted")
+    stand_in(tmp_path, "uncounted", top="lulad6_seq")
+    run = command(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "failures = 3\n"
+
+
+def test_named_top_writes_its_own_log(tmp_path):
+    work = stand_in(tmp_path, "counted", top="lulad6_seq")
+    count, log = logic.run(work, tmp_path, top="lulad6_seq")
+    assert count == 3
+    assert (work / "lulad6_seq_tb.log").read_text() == log
+
+
+def test_missing_top_fails(tmp_path):
+    stand_in(tmp_path, "counted")
+    run = command(tmp_path, "lulad7_seq")
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "iverilog failed" in run.stderr
+
+
+@pytest.mark.parametrize("arguments", [("lulad6_seq", "lulad_seq"), ("../lulad_seq",)])
+def test_bad_arguments_fail(tmp_path, arguments):
+    stand_in(tmp_path, "counted")
+    run = command(tmp_path, *arguments)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "usage" in run.stderr
