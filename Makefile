@@ -7,6 +7,7 @@ GDS = $(patsubst %,build/gds/%.gds,$(DRAWN))
 MERGED = $(patsubst %,build/merged/%.spice,$(DRAWN))
 CELLS = $(filter-out $(patsubst %,spice/%.spice,$(DRAWN)),$(sort $(wildcard spice/*.spice))) $(MERGED) build/seq/lulad_seq.spice $(KIT_CELLS)
 SAVES = $(patsubst %,build/soa/%.save,drive rails_first vdd_first vdd_absent vdd_fast supply_order rails_reapplied stage)
+SAVES6 = $(patsubst %,build/soa/lulad6/%.save,drive rails_first vdd_first)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 
@@ -20,7 +21,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: seq seq6 flow netlists $(SAVES)
+build: seq seq6 flow netlists $(SAVES) $(SAVES6)
 
 seq: build/seq/lulad_seq.spice
 
@@ -60,6 +61,9 @@ $(ROUTED): rtl/lulad_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc
 build/soa/%.save: benches/%.sp build/seq/lulad_seq.spice $(wildcard spice/*.spice) $(MERGED) lulad/netlist.py
 	$(PYTHON) -m lulad.netlist $@ $< $(CELLS)
 
+build/soa/lulad6/%.save: benches/lulad6/%.sp build/seq6/lulad6_seq.spice $(wildcard spice/*.spice) $(MERGED) lulad/netlist.py
+	$(PYTHON) -m lulad.netlist $@ $< $(CELLS) build/seq6/lulad6_seq.spice
+
 # The stage bench drives its shifters from kit buffers, which signoff simulates as Magic extracts them,
 # so their inner nodes are named as in that extraction and not as in the kit's netlist.
 BUFFER = build/extracted/sky130_fd_sc_hd__buf_2.spice
@@ -74,6 +78,7 @@ test: deps build
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; done
+	$(PYTHON) -m lulad.mismatch spread build/signoff/lulad6
 
 drive: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80

@@ -2,6 +2,7 @@
 
 python3 -m lulad.mismatch trim FOLDER | vdd_absent FOLDER: reads the per-die logs that signoff sim left in
 FOLDER (its --out) and writes that section of the report. Every die is listed in the counts, failures too.
+python3 -m lulad.mismatch spread FOLDER: prints the spread of a sign-off run's trim dies, and writes nothing.
 """
 
 import re
@@ -97,10 +98,26 @@ def write(kind, lines, path=REPORT):
     path.write_text("\n".join(header) + "\n" + "".join(sections[name] for name in ("trim", "vdd_absent") if name in sections))
 
 
+def spread_lines(found):
+    """Each untrimmed and trimmed figure's spread over the dies; a die without figures is refused."""
+    failed = sorted(die for die, figures in found.items() if "trim_code" not in figures)
+    if failed:
+        raise ValueError(f"dies {failed} gave no trim figures")
+    names = sorted(name for name in next(iter(found.values())) if name.endswith("_v"))
+    return [f"trim over {len(found)} dies: {name} {spread([figures[name] for figures in found.values()])}"
+            for name in names]
+
+
 def main(argv):
-    if len(argv) != 2 or argv[0] not in ("trim", "vdd_absent"):
-        raise SystemExit("usage: python3 -m lulad.mismatch trim|vdd_absent FOLDER")
+    if len(argv) != 2 or argv[0] not in ("trim", "vdd_absent", "spread"):
+        raise SystemExit("usage: python3 -m lulad.mismatch trim|vdd_absent|spread FOLDER")
     kind, folder = argv
+    if kind == "spread":
+        try:
+            print("\n".join(spread_lines(dies(folder, "trim", "command.log"))))
+        except ValueError as error:
+            raise SystemExit(f"lulad.mismatch: {error}") from None
+        return
     try:
         if kind == "trim":
             lines = trim_section(dies(folder, "trim", "command.log"))
