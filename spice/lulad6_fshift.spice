@@ -14,9 +14,9 @@ XCL2 pull2 vb outb outb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 
 * latch between hv and vb
 XUP1 out outb hv hv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the switch gate up, weak enough to be overwritten
-XDN1 out outb vb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only the last |vtp|, kept weak to skew the latch
+XDN1 out outb vb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only the last |vtp|, kept weak to skew the latch, long as xdn2
 XUP2 outb out hv hv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, skews the latch to out high
-XDN2 outb out vb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, with vb near ground its body bias no longer lifts the trip above the clamped low
+XDN2 outb out vb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, since with vb near ground little body bias is left to hold the trip above the clamped low level
 
 * leakage skew without vdd
 * With vdd absent the latch supply grows only as leakage lowers vb, and the off leakage of XPD1 and XCL1 would then pull out to vb and turn the switch on. This off device leaks more towards hv.
