@@ -102,6 +102,7 @@ TRIP_CROSSINGS = $(foreach process,sf fs,$(process)_n40C_1v62_rails_low $(proces
 trip-crossings: deps build/merged/lulad_fshift.spice
 	for corner in $(TRIP_CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings/lulad6_trip.toml trip --corner $$corner --out build/trip_crossings/$$corner || exit 1; done
+	$(PYTHON) -m lulad.trip report build/trip_crossings doc/trip_crossings.rst
 
 reltol: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80 -D reltol=1e-5 --out build/reltol

@@ -187,6 +187,54 @@ The last column is the model as fitted before rvolt was added (adjacent 3 V step
 
 The model does not cover power-up, supply order, reset, the safe operating area of any device, the rails' own impedance, or the sequencer's clock power, which is part of the quiescent currents. Jumps of two levels or more reuse the charges fitted on adjacent steps. With every analog block extracted, the drive power on the jumps period comes within 2.7% of the transistors (ff_105C_1v98, the sign-off run named in the README), against 0.6% with only the core drawn.
 
+Six-level mode (lulad6)
+-----------------------
+
+lulad6 is a second top on the same shifters that steps the load between six levels, 0 to 9 V in 1.8 V steps, from five rails. Each step moves the load by 1.8 V, so a 0-to-9-to-0 period at 80 kHz needs C V^2 f / 5 = 88 uW of drive against 147 uW for four levels (A Study on the High-Voltage Drive Circuit for a Piezoelectric Element Control, section 2). It reuses the converter, the mirror, the sink gate, the rail generator, the floating shifter of the 9 V domain and the 3 V shifter (run on v3p6), all from their extracted layouts. Its own cells are lulad6_sinks (the 5.4 V generator's sinks on the mirror's nbias, held by the sink gate with the others, so one trim code sets all three generators), lulad6_fshift (the floating shifter with both latch NMOS lengthened, for the 7.2 V and 5.4 V domains, where vb lies close to ground), lulad6_outstage and lulad6_seq. These are simulated from their schematics, as they are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss, vref, clk, rst_n, trim4 to trim0, out
+     - as lulad
+     - as lulad
+   * - v1p8, v3p6, v5p4, v7p2, v9
+     - supply
+     - 1.8, 3.6, 5.4, 7.2 and 9 V rails within 5%, which must source and sink current
+   * - level2, level1, level0
+     - input
+     - level command, Gray coded, sampled on the rising edge of clk
+   * - vbias9, vbias7, vbias5
+     - output
+     - floating-domain biases, 4.5 V below v9, v7p2 and v5p4 (vbias9 is the production trim test pin)
+
+.. list-table::
+   :header-rows: 1
+
+   * - level2 level1 level0
+     - Output
+   * - 000
+     - 0 V (S0 on)
+   * - 001
+     - 1.8 V (S1 on)
+   * - 011
+     - 3.6 V (S3 on)
+   * - 010
+     - 5.4 V (S5 on)
+   * - 110
+     - 7.2 V (S7 on)
+   * - 111
+     - 9 V (S9 on)
+   * - 100, 101
+     - ignored, the output holds its level; with no level held (after reset) they select 0 V
+
+A change runs the same three edges as in lulad over ten drivers (en9, off7, on7, off5, on5, on3, off3, on1, off1, en0), and each step changes one bit. S7 and S5 (PMOS, n-well at v9) are turned on through slew limiters towards vbias7 and vbias5 and off to v9, S3 and S1 (NMOS) through slew limiters towards v7p2 and v5p4 and off to ground, because each of them turns on against the output on some step. A pattern of the drivers that no sequence produces forces the reset state.
+
+lulad6 is judged by its own rows in signoff/lulad6.toml, which repeat the specification's for six levels and five rails at the same three corners, with each rail at -5% on the slow corner and +5% on the fast one. The figures are in the README.
+
 Not covered
 -----------
 

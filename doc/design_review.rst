@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). A review of the finished specification, with runs at crossings and in states the benches did not enter, added four cases (D1 to D4), and the review of the plan for the remaining blocks and the six-level mode added E1 to E4, of which E3 and E4 are answered here and E1 and E2 come with the six-level mode. The state column gives the result of the sign-off run that answered each row. Since E4, every analog block is simulated from its extracted layout, and the run recorded in the README meets every row again, with D4's aim still open.
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand from the model cards. A second review of the plan added four cases. Each failing case is listed with its severity, the fix now in the design, and the bench or test that covers it. A review of the first whole circuit added five cases (C1 to C5). The fixes proposed for C1 were reviewed before they were built: the soft start of attempt 2 (R3), the first cut of the sink gate of attempt 3 (R4) and its revision (R5). A review of the finished specification, with runs at crossings and in states the benches did not enter, added four cases (D1 to D4), and the review of the plan for the remaining blocks and the six-level mode added E1 to E4. E1 and E2 are answered by the six-level mode, lulad6, and E1 is still open. The state column gives the result of the sign-off run that answered each row. Since E4, every analog block of lulad is simulated from its extracted layout, and the run recorded in the README meets every row of lulad again, with D4's aim still open.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,18 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The sink gate's over node has a 20 fF capacitor to VDD instead of 70 fF, so release follows the converter's recovery sooner. The rest is the fb kick of the drawn converter on a 1 us VDD step and the 2 uA slew of vbias.
      - supply_order and the power-up benches at the nine crossings (doc/corners.rst).
      - open, 18.0 us at ff, 105 C, VDD 1.98 V, passives high against the 15 us aim with all seven analog blocks extracted (15.9 us with only the core drawn, 18.8 us before the fix, limit 20 us met), listed in signoff/pending
+   * - E1
+     - rail - vbias stays 4.5 V whatever the rail, so at ss_n40C_1v62 with rails -5% vbias5 is 0.63 V and the ia5 drain below the 0.3 V tap resistor about 0.33 V, too little for a cascoded sink, and ia5 falls.
+     - degrades the trim margin of the 5.4 V rail
+     - lulad6_sinks builds its own cascode line from a copy on pg, grounded by the same hold. A line 0.15 V below ncas, as planned, left ia5 1.8% low against ia9, so the line sits at ncas with wide, weakly inverted cascodes, and the sinks keep the mirror's unit for matching.
+     - headroom (least Vds above Vdsat of the third set) at every corner, the lulad6 trim rows at every corner and on 30 dies, and the untrimmed spread printed after the sign-off runs.
+     - trim rows met (5.4 V rail 4.416 V at ss after trim, 4.375 V worst of 30 dies); headroom -0.003 V at ss against 0.1 V, open in signoff/pending, ia5 0.7% low there
+   * - E2
+     - In the 5.4 V domain the floating shifter's latch NMOS loses its body bias, its inverter trips below the clamped low level, and S5 and S1 may never switch.
+     - may block the 5.4 V and 1.8 V levels
+     - The static trip bench found lulad_fshift at -0.19 V of margin in the 5.4 V domain and 0.12 V in the 7.2 V domain at ss. Both lower domains take lulad6_fshift, with XDN2 lengthened to 3 um and XDN1 to 2 um.
+     - trip (python3 -m lulad.trip) with rows trip_margin_9, _7 and _5 of at least 0.2 V at every corner, make trip-crossings at ten sf and fs crossings, and the shifter delay rows of the drive bench.
+     - met, least margin 0.53 V (5.4 V domain, ss) and 0.37 V at sf, -40 C, rails -5%; the 9 V domain's lulad_fshift 0.22 V there
    * - E3
      - A larger maximum step alone saves 35 to 50% at best while the clock runs, and lulad6 adds about nine whole-circuit runs.
      - degrades the CI budget

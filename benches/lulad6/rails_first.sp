@@ -2,7 +2,7 @@ rails_first: rails ramp in 10 us, then VDD, rst_n released with VDD
 .include ../../spice/lulad6.spice
 .include ../../build/soa/lulad6/rails_first.save
 
-.param trst=20u tclk=20u tend=38u
+.param trst=20u tclk=20u tend=46u
 
 * supplies, ramping, stiff, sinking and sourcing
 vvdd vdd 0 pwl(0 0 10u 0 20u {vdd})

@@ -2,7 +2,7 @@ vdd_first: VDD ramps, then the rails, rst_n released after both
 .include ../../spice/lulad6.spice
 .include ../../build/soa/lulad6/vdd_first.save
 
-.param trst=25u tclk=24u tend=31u
+.param trst=25u tclk=24u tend=38u
 
 * supplies, ramping, stiff, sinking and sourcing
 vvdd vdd 0 pwl(0 0 10u {vdd})
