@@ -53,9 +53,15 @@ def target(vectors, rail, at):
 
 def drive(folder):
     vectors = raw.read(folder / "drive.raw")
+    lines, figures = drive_lines(vectors, levels(vectors), SUPPLIES)
+    return lines + figures + soa_lines(folder, vectors)
+
+
+def drive_lines(vectors, steps, supplies, span=0.5e-6):
+    """(step and level lines, figure lines) of a drive over [(command, end, rail or None)], with the
+    quiescent power taken over the last span of each level."""
     time, out = vectors["time"], raw.voltage(vectors, "piezo")
-    pairs = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES]
-    steps = levels(vectors)
+    pairs = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in supplies]
     ends = [stop for _, stop, _ in steps]
     lines, settles, errors = [], [], []
     previous = "0"
@@ -68,14 +74,14 @@ def drive(folder):
         label = name or "0"
         lines.append(f"step {previous} to {label}: settled {settle * 1e9:.1f} ns after the command, {error * 1e3:.2f} mV from the rail at the end")
         previous = label
-    worst, each = measure.quiescent_power(time, pairs, ends)
+    worst, each = measure.quiescent_power(time, pairs, ends, span)
     for (_, _, name), power in zip(steps, each):
-        lines.append(f"level {name or '0'}: {power * 1e6:.2f} uW over the last 0.5 us")
-    lines.append(f"hold_error_mv = {max(errors) * 1e3:.6g}")
-    lines.append(f"settle_ns = {max(settles) * 1e9:.6g}")
-    lines.append(f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}")
-    lines.append(f"quiescent_uw = {worst * 1e6:.6g}")
-    return lines + soa_lines(folder, vectors)
+        lines.append(f"level {name or '0'}: {power * 1e6:.2f} uW over the last {span * 1e6:g} us")
+    figures = [f"hold_error_mv = {max(errors) * 1e3:.6g}",
+               f"settle_ns = {max(settles) * 1e9:.6g}",
+               f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}",
+               f"quiescent_uw = {worst * 1e6:.6g}"]
+    return lines, figures
 
 
 DRIVERS = ("en9", "off6", "on6", "on3", "off3", "en0")
@@ -286,17 +292,21 @@ def supplies_up(vectors, sources):
     return max(supply_up(vectors["time"], raw.voltage(vectors, source[1:])) for source in sources)
 
 
-def main(argv):
-    benches = {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
-               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied, "stage": stage, "bias_up": bias_up}
+def run(argv, benches, module="lulad.post"):
+    """Print the figures of the bench named in argv, from the run folder in SIGNOFF_DIR."""
     if len(argv) != 1 or argv[0] not in benches:
-        raise SystemExit(f"usage: python3 -m lulad.post {'|'.join(benches)}")
+        raise SystemExit(f"usage: python3 -m {module} {'|'.join(benches)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         lines = benches[argv[0]](folder)
     except ValueError as error:
-        raise SystemExit(f"lulad.post {argv[0]}: {error}") from None
+        raise SystemExit(f"{module} {argv[0]}: {error}") from None
     print("\n".join(lines))
+
+
+def main(argv):
+    run(argv, {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
+               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied, "stage": stage, "bias_up": bias_up})
 
 
 if __name__ == "__main__":

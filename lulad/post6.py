@@ -3,13 +3,11 @@
 python3 -m lulad.post6 drive | power_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, raw
+from . import post, raw
 
 SUPPLIES = ("vvdd", "vv1p8", "vv3p6", "vv5p4", "vv7p2", "vv9")
 # gray code of level2 level1 level0; codes 100 and 101 name no level
@@ -88,32 +86,11 @@ def shifter_delays(vectors):
 
 def drive(folder):
     vectors = raw.read(folder / "drive.raw")
-    time, out = vectors["time"], raw.voltage(vectors, "piezo")
-    pairs = [(raw.voltage(vectors, source[1:]), raw.current(vectors, source)) for source in SUPPLIES]
-    steps = levels(vectors)
-    ends = [stop for _, stop, _ in steps]
-    lines, settles, errors = [], [], []
-    previous = "0"
-    for start, stop, name in steps:
-        target_v = post.target(vectors, name, stop)
-        settle = measure.settle_time(time, out, target_v, start, stop)
-        error = measure.hold_error(time, out, target_v, stop)
-        settles.append(settle)
-        errors.append(error)
-        label = name or "0"
-        lines.append(f"step {previous} to {label}: settled {settle * 1e9:.1f} ns after the command, {error * 1e3:.2f} mV from the rail at the end")
-        previous = label
-    worst, each = measure.quiescent_power(time, pairs, ends, QUIESCENT_SPAN)
-    for (_, _, name), power in zip(steps, each):
-        lines.append(f"level {name or '0'}: {power * 1e6:.2f} uW over the last {QUIESCENT_SPAN * 1e6:g} us")
+    lines, figures = post.drive_lines(vectors, levels(vectors), SUPPLIES, QUIESCENT_SPAN)
     for domain, (delay, delay_lines) in shifter_delays(vectors).items():
         lines += delay_lines
-        lines.append(f"delay{domain}_ns = {delay * 1e9:.6g}")
-    lines.append(f"hold_error_mv = {max(errors) * 1e3:.6g}")
-    lines.append(f"settle_ns = {max(settles) * 1e9:.6g}")
-    lines.append(f"power_uw = {measure.mean_power(time, pairs, steps[0][0], ends[-1]) * 1e6:.6g}")
-    lines.append(f"quiescent_uw = {worst * 1e6:.6g}")
-    return lines + post.soa_lines(folder, vectors)
+        figures.append(f"delay{domain}_ns = {delay * 1e9:.6g}")
+    return lines + figures + post.soa_lines(folder, vectors)
 
 
 def power_up(folder):
@@ -129,15 +106,7 @@ def power_up(folder):
 
 
 def main(argv):
-    benches = {"drive": drive, "power_up": power_up}
-    if len(argv) != 1 or argv[0] not in benches:
-        raise SystemExit(f"usage: python3 -m lulad.post6 {'|'.join(benches)}")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        lines = benches[argv[0]](folder)
-    except ValueError as error:
-        raise SystemExit(f"lulad.post6 {argv[0]}: {error}") from None
-    print("\n".join(lines))
+    post.run(argv, {"drive": drive, "power_up": power_up}, "lulad.post6")
 
 
 if __name__ == "__main__":
