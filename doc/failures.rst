@@ -197,7 +197,7 @@ Output stage holds that bypassed the limiter
    The limiter holds were first copied from lulad_outstage, with one tying the switch node of S5 to vbias5 under p5d. The falling shifter output rests near its clamp level for 10 to 15 ns, about 1.9 V above vbias5 in the 5.4 V domain, so the hold was still on when the inverter turned XM5D on, and g5 fell from 8.55 V to 0.57 V in 8 ns (|Vgs| 5.74 V on S5 at ss). Holds of L = 8 um limited the bypass but their channel charge pulled the limiter's inner node 0.6 V below vbias7 (5.10 V on XL7A at ff). Fix: no hold on the switch nodes of S7 and S5, and one short hold on the limiter's inner node (4.66 V worst in the stage bench).
 
 Headroom of the third sink set
-   At rails -5% the 5.4 V generator leaves about 0.36 V at the ia5 drain below its tap resistor. The unit sink needs 0.15 V of Vdsat at -40 C and its cascode about 0.04 V, so 0.1 V of margin on both needs 0.40 V. A cascode line 0.15 V below ncas, as planned, put the sink's drain near 0.30 V at tt, where the unit still gains about 1% of current per 0.1 V of drain, and ia5 came out 1.8% low against ia9. The built cell keeps the line at ncas with wide, weakly inverted cascodes, so ia5 is 0.6 to 0.7% low at every corner, and at ss the ia cascode enters triode (headroom -0.003 V at code 16, run headroom at ss_n40C_1v62). The row sinks_headroom stays open in signoff/pending with that figure.
+   At rails -5% the 5.4 V generator leaves about 0.36 V at the ia5 drain below its tap resistor. The unit sink needs 0.15 V of Vdsat at -40 C and its cascode about 0.04 V, so 0.1 V of margin on both needs 0.40 V. A cascode line 0.15 V below ncas, as planned, put the sink's drain near 0.30 V at tt, where the unit still gains about 1% of current per 0.1 V of drain, and ia5 came out 1.8% low against ia9. The built cell keeps the line at ncas with wide, weakly inverted cascodes, so ia5 is 0.6 to 0.7% low at every corner, and at ss the ia cascode enters triode (headroom -0.003 V at code 16, run headroom at ss_n40C_1v62). A third try lowered the line until the sink and its cascode shared the margin (cascode line diode XDL at w = 0.84 um), which gave 0.066 V of headroom at ss but put ia5 3.5% low (2.7% at tt) and rail - vbias5 at 4.32 V untrimmed, so it was not kept. The row sinks_headroom stays open in signoff/pending with the built cell's figure.
 
 Reset lock-up of the six-level sequencer
    lulad_seq holds every off-driver on an illegal pattern. With ten drivers, a pattern of three or four off-drivers down and nothing on would then stay illegal for ever. Fix: on an illegal pattern only an off-driver whose own on-driver is high waits a clock, and the others engage at once.
