@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. The `.ci/run` at 667e613, which added lulad6 and changed nothing of lulad's cells or benches, again gave SIGNOFF PASS for lulad, lulad_blocks and lulad_core and an identical electrical table for lulad. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -137,9 +137,46 @@ The four blocks drawn after the core, and the rail generator's R2 in particular,
 ![lulad_shift3](doc/lulad_shift3_layout.png)
 ![lulad_outstage](doc/lulad_outstage_layout.png)
 
+## Six-level mode (lulad6)
+
+lulad6 is a second top, spice/lulad6.spice, that drives the same load between six levels in 1.8 V steps from five rails (v1p8, v3p6, v5p4, v7p2, v9). A 0-to-9-to-0 period at 80 kHz then needs 88 uW of drive against 147 uW for four levels (C V^2 f / 5, A Study on the High-Voltage Drive Circuit for a Piezoelectric Element Control, section 2). It reuses lulad_vtoi, lulad_mirror, lulad_sinkgate, lulad_railgen, lulad_shift3 and the 9 V domain's lulad_fshift from their extracted layouts, and adds four cells that are simulated from their schematics: lulad6_sinks, the 5.4 V generator's sinks on the mirror's nbias, held with the others by the sink gate; lulad6_fshift, the floating shifter with both latch NMOS lengthened for the 7.2 V and 5.4 V domains, where vb lies close to ground and lulad_fshift's latch had no trip margin (review finding E2); lulad6_outstage with six switches, S7, S5, S3 and S1 slew-limited on turn-on; and lulad6_seq, which runs lulad_seq's three edges over ten drivers. Its pins and level command are in the datasheet.
+
+```
+ vref -> vtoi -> mirror --i9a..c--> railgen (v9)   -> vbias9 (4.5 V)
+                   |     --i7a..c--> railgen (v7p2) -> vbias7 (2.7 V)
+                   +--nbias, pg--> lulad6_sinks --i5a..c--> railgen (v5p4) -> vbias5 (0.9 V)
+ clk, rst_n, level[2:0] -> lulad6_seq -> en9 off7 off5 -> lulad_fshift x3 (v9, vbias9)   -+
+                                          on7 on3        -> lulad6_fshift x2 (v7p2, vbias7) -+
+                                          on5 on1        -> lulad6_fshift x2 (v5p4, vbias5) -+-> lulad6_outstage -> out
+                                          off3 off1 en0  -> lulad_shift3 x3 (v3p6)          -+   S9 S7 S5 S3 S1 S0
+```
+
+Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 667e613 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical, drive.hold_error_mv | at most 60 mV | 0.028 mV | tt |
+| function, drive.hold_error_mv | at most 60 mV | 0.060 mV | ff |
+| step_settle, drive.settle_ns | at most 1000 ns | 481 ns | ff |
+| shifter_delay_9 / _7 / _5, drive.delayN_ns | at most 25 ns | 6.23 / 5.38 / 6.06 ns | ss |
+| trip_margin_9 / _7 / _5, trip.marginN_v | at least 0.2 V | 0.40 / 0.81 / 0.53 V | ff, ss, ss |
+| soa_vgs / vds / vgd_drive | 5.5 / 10.5 / 10.5 V | 4.88 / 9.52 / 9.50 V | ff |
+| soa_vgs / vds / vgd_rails_first | 5.5 / 10.5 / 10.5 V | 4.81 / 9.45 / 9.50 V | ff |
+| soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 4.59 / 9.45 / 9.45 V | ss, ff |
+| trim_bias9 / 7 / 5, trim.biasN_v | 4.2 to 4.8 V | 4.477 to 4.527 / 4.473 to 4.522 / 4.416 to 4.446 V | ss, ff |
+| trim_bias9 / 7 / 5_mismatch, 30 dies | 4.2 to 4.8 V | 4.483 to 4.511 / 4.443 to 4.565 / 4.375 to 4.492 V | tt |
+| vbias9 / 7 / 5_settle_rails_first | at most 20 us | 12.6 / 12.8 / 15.2 us | ss |
+| vbias9 / 7 / 5_settle_vdd_first | at most 20 us | 4.0 / 3.4 / 6.8 us | ss |
+| sinks_headroom, headroom.headroom_v | at least 0.1 V | -0.003 V (missed, pending) | ss |
+| quiescent, drive.quiescent_uw | at most 120 uW | 104.6 uW | tt |
+| drive_power, drive.power_uw | at most 450 uW | 198.9 uW | tt |
+| logic_bench, logic.failures | 0 | 0 | |
+
+Untrimmed, rail - vbias over the 30 dies spans 4.385 to 4.539 V on the 9 V generator, 4.397 to 4.569 V on the 7.2 V generator and 4.322 to 4.473 V on the 5.4 V generator, which CI prints after the sign-off runs. The 5.4 V generator sits about 65 mV below the others, as its follower runs at half the current of the other two (1 uA) and ia5 comes out 0.6 to 0.7% low against ia9. At rails -5% and -40 C that generator leaves too little voltage at the ia5 drain for a sink and a saturated cascode (review finding E1), so its ia cascode works in triode there. Three attempts are recorded in doc/failures.rst. At ff the quiescent power is 129 uW, which the typical-only row does not judge. The floating latch's trip margin at ten sf and fs crossings is in [doc/trip_crossings.rst](doc/trip_crossings.rst) (`make trip-crossings`), with 0.37 V least in the 5.4 V domain and 0.22 V in the 9 V domain, both at sf, -40 C, rails -5%. lulad6's new cells are not drawn yet.
+
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the six-level top lulad6 and the settle aim of review finding D4.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the settle aim of review finding D4 and lulad6's sink headroom.
 
 | command | what it does |
 |---|---|
@@ -149,13 +186,14 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
 | `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs in about 20 minutes with 8 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
+| `make trip-crossings` | lulad6's floating latch trip margin at ten sf and fs crossings, into doc/trip_crossings.rst (outside CI, about two minutes) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
 `.ci/run` calls `make test` and prints signoff/pending.
 
 ## Run time
 
-The `.ci/run` above took 13.0 minutes (779 s) for `make test` on 8 cores, with all seven analog blocks drawn and three configurations, against 13.7 minutes for the run at ca49249 with three blocks drawn and two configurations, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 59 s of the build, signoff's spec check of lulad 10.8 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the slowest runs were vdd_fast at each corner and drive at ff_105C_1v98 (about 4 minutes each) and the model bench (about 5.7 minutes, two ngspice runs at a time), each within its budget. The runs of the three configurations add up to 77 minutes, so with the model bench's second run the CPU time is near 90 minutes, and on 2 cores CI cannot take less than about 45 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` at 667e613 took 23.0 minutes (1381 s) for `make test` on 8 cores with four configurations, against 13.0 minutes (779 s) at 1db9f09 before lulad6 was added, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 60 s of the build, signoff's spec check of lulad 12.0 minutes and of lulad6 8.7 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 138 minutes (83 for lulad, 53 for lulad6, whose drive takes about 6 minutes at each corner), so on 2 cores CI cannot take less than about 70 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
