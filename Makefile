@@ -11,7 +11,7 @@ SAVES6 = $(patsubst %,build/soa/lulad6/%.save,drive rails_first vdd_first)
 RUN = build/signoff/lulad.sim.drive/spec/drive/tt_27C_1v80
 ROUTED = build/flow/results/sky130hd/lulad_seq/base/6_final.odb
 
-.PHONY: all deps build seq seq6 flow gds netlists pictures test drive crossings trip-crossings reltol mismatch-trim mismatch-vdd-absent clean
+.PHONY: all deps build seq seq6 flow gds netlists pictures test drive crossings crossings6 reltol mismatch-trim mismatch-vdd-absent clean
 
 # keep the layouts and extractions that the sign-off reads
 .SECONDARY:
@@ -95,14 +95,9 @@ plots:
 crossings: deps build
 	$(PYTHON) -m lulad.crossings 8
 
-# the floating latch's trip margin at the sf and fs crossings of lulad6's ranges, a DC run of seconds each
-TRIP_CROSSINGS = $(foreach process,sf fs,$(process)_n40C_1v62_rails_low $(process)_n40C_1v98_rails_high \
-	$(process)_105C_1v62_rails_low $(process)_105C_1v98_rails_high $(process)_27C_1v8)
-
-trip-crossings: deps build/merged/lulad_fshift.spice
-	for corner in $(TRIP_CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings/lulad6_trip.toml trip --corner $$corner --out build/trip_crossings/$$corner || exit 1; done
-	$(PYTHON) -m lulad.trip report build/trip_crossings doc/trip_crossings.rst
+# lulad6's benches at crossings of its ranges, recorded in doc/lulad6_crossings.rst
+crossings6: deps build
+	$(PYTHON) -m lulad.crossings6 8
 
 reltol: deps build
 	$(SIGNOFF) sim signoff/lulad.toml drive --corner tt_27C_1v80 -D reltol=1e-5 --out build/reltol

@@ -76,36 +76,39 @@ def table_rows(text):
     return rows
 
 
-def simulate(bench, corner):
-    (OUT / f"{bench}.{corner}.tree").write_text(revision())
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-                           "--out", str(OUT / f"{bench}.{corner}")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+def simulate(bench, corner, config=None, out=None):
+    config, out = config or CONFIG, out or OUT
+    (out / f"{bench}.{corner}.tree").write_text(revision())
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                           "--out", str(out / f"{bench}.{corner}")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True)
-    (OUT / f"{bench}.{corner}.log").write_text(done.stdout)
-    return collect(bench, corner)
+    (out / f"{bench}.{corner}.log").write_text(done.stdout)
+    return collect(bench, corner, out)
 
 
-def collect(bench, corner):
+def collect(bench, corner, out=None):
     """The rows of one run from its table, or one failed row that quotes the run's log."""
-    table = OUT / f"{bench}.{corner}" / "spec" / "table.md"
+    out = out or OUT
+    table = out / f"{bench}.{corner}" / "spec" / "table.md"
     rows = table_rows(table.read_text()) if table.is_file() else []
     if not rows:
-        log = OUT / f"{bench}.{corner}.log"
+        log = out / f"{bench}.{corner}.log"
         last = (log.read_text().strip().splitlines()[-1:] if log.is_file() else []) or ["no output"]
         rows = [("(no figure)", "", "", "", f"failed: {last[0]}")]
     return bench, corner, rows
 
 
-def tree(bench, corner):
-    path = OUT / f"{bench}.{corner}.tree"
+def tree(bench, corner, out=None):
+    out = out or OUT
+    path = out / f"{bench}.{corner}.tree"
     return path.read_text().strip() if path.is_file() else "unknown"
 
 
-def provenance(results):
+def provenance(results, out=None):
     """One sentence naming the tree of every run, by bench where the runs came from more than one."""
     trees = {}
     for bench, corner, _ in results:
-        trees.setdefault(tree(bench, corner), []).append(bench)
+        trees.setdefault(tree(bench, corner, out), []).append(bench)
     if len(trees) == 1:
         return f"Made from tree {next(iter(trees))}"
     parts = [f"{', '.join(dict.fromkeys(benches))} from tree {name}" for name, benches in trees.items()]
@@ -127,7 +130,7 @@ def circuit(config="signoff/lulad.toml"):
     """How the configuration simulates its cells: the extracted ones and those left as schematics."""
     data = tomllib.loads(Path(config).read_text())
     extracted = [cell["name"] for cell in data.get("cell", []) if cell.get("extracted")]
-    schematic = [name for name in data["library"]["cells"] if name not in extracted and name != "lulad_seq"]
+    schematic = [name for name in data["library"]["cells"] if name not in extracted and not name.endswith("_seq")]
     text = f"with {', '.join(extracted)} simulated from their extracted layouts"
     if schematic:
         text += f", {', '.join(schematic)} from their schematics"
@@ -145,17 +148,22 @@ def write_report(results, path=REPORT):
              "doc/bench_time.rst gives the run time of the whole-circuit benches and compares their figures with "
              "the longer decks of bf90816.", ""]
     for corner, words in CORNERS.items():
-        lines += [f"{corner}", "-" * len(corner), "", words[0].upper() + words[1:] + ".", ""]
-        lines += [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row", "     - Limit",
-                  "     - Figure", "     - Status"]
-        for bench, where, rows in results:
-            if where != corner:
-                continue
-            for about, limit, worst, unit, status in rows:
-                lines += [f"   * - {bench}", f"     - {about}", f"     - {limit} {unit}".rstrip(),
-                          f"     - {worst}", f"     - {status}"]
-        lines.append("")
+        lines += corner_lines(corner, words, results)
     path.write_text("\n".join(lines))
+
+
+def corner_lines(corner, words, results):
+    """One corner's section: a heading, its description and a table of every row of its runs."""
+    lines = [f"{corner}", "-" * len(corner), "", words[0].upper() + words[1:] + ".", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row", "     - Limit",
+              "     - Figure", "     - Status"]
+    for bench, where, rows in results:
+        if where != corner:
+            continue
+        for about, limit, worst, unit, status in rows:
+            lines += [f"   * - {bench}", f"     - {about}", f"     - {limit} {unit}".rstrip(),
+                      f"     - {worst}", f"     - {status}"]
+    return lines + [""]
 
 
 def main(argv):

@@ -1,6 +1,9 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from lulad import crossings
+from lulad import crossings, crossings6
 from lulad.crossings import table_rows, variant
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -67,3 +70,11 @@ def test_circuit_names_extracted_and_schematic_cells(tmp_path):
                       '[[cell]]\nname = "lulad_vtoi"\nextracted = "vtoi.spice"\n')
     assert crossings.circuit(config) == ("with lulad_vtoi simulated from their extracted layouts, lulad_railgen "
                                          "from their schematics, and the sequencer from its synthesised netlist")
+
+
+def test_lulad6_runs_name_corners_of_their_configuration():
+    config = tomllib.loads(Path(crossings6.CONFIG).read_text())
+    corners = {corner["name"] for corner in config["corner"]}
+    assert set(crossings6.CROSSINGS) == corners
+    assert {corner for _, corner in crossings6.RUNS} <= corners
+    assert len(set(crossings6.RUNS)) == len(crossings6.RUNS)

@@ -64,20 +64,3 @@ def test_an_error_is_refused():
     with pytest.raises(trip.TripError, match="error"):
         trip.parse(log(readings()) + "\nError: measure  trip_a_9  when(WHEN) : bad syntax\n")
 
-
-def test_report_lists_every_crossing(tmp_path):
-    for corner, margin in (("sf_27C_1v8", 0.3), ("fs_27C_1v8", 0.9)):
-        run = tmp_path / corner / "spec" / "trip" / corner
-        run.mkdir(parents=True)
-        run.joinpath("command.log").write_text("".join(f"margin{name}_v = {margin}\n" for name in trip.DOMAINS))
-    lines = trip.report(tmp_path, tmp_path / "trip.rst")
-    assert "   * - fs_27C_1v8" in lines and "   * - sf_27C_1v8" in lines
-    assert lines.count("     - 0.300") == len(trip.DOMAINS)
-
-
-def test_report_refuses_a_run_without_margins(tmp_path):
-    run = tmp_path / "sf_27C_1v8" / "spec" / "trip" / "sf_27C_1v8"
-    run.mkdir(parents=True)
-    run.joinpath("command.log").write_text("trip: ngspice exited with code 1\n")
-    with pytest.raises(trip.TripError, match="lacks a margin"):
-        trip.report(tmp_path, tmp_path / "trip.rst")
