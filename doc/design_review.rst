@@ -317,8 +317,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - In the 5.4 V domain the floating shifter's latch NMOS loses its body bias, its inverter trips below the clamped low level, and S5 and S1 may never switch.
      - may block the 5.4 V and 1.8 V levels
      - The static trip bench found lulad_fshift at -0.19 V of margin in the 5.4 V domain and 0.12 V in the 7.2 V domain at ss. Both lower domains take lulad6_fshift, with XDN2 lengthened to 3 um and XDN1 to 2 um.
-     - trip (python3 -m lulad.trip) with rows trip_margin_9, _7 and _5 of at least 0.2 V at every corner, make trip-crossings at ten sf and fs crossings, and the shifter delay rows of the drive bench.
-     - met, least margin 0.53 V (5.4 V domain, ss, .ci/run at 667e613) and 0.37 V at sf, -40 C, rails -5% (doc/trip_crossings.rst); the 9 V domain's lulad_fshift 0.22 V there
+     - trip (python3 -m lulad.trip) with rows trip_margin_9, _7 and _5 of at least 0.2 V at every corner, make crossings6 (the trip bench at ten sf and fs crossings and the drive at three crossings), and the shifter delay rows of the drive bench.
+     - met, least margin 0.53 V (5.4 V domain, ss, .ci/run at 667e613) and 0.37 V at sf, -40 C, rails -5% (doc/lulad6_crossings.rst); the 9 V domain's lulad_fshift 0.22 V there
    * - E3
      - A larger maximum step alone saves 35 to 50% at best while the clock runs, and lulad6 adds about nine whole-circuit runs.
      - degrades the CI budget

@@ -188,13 +188,16 @@ Six-level mode
 --------------
 
 Floating latch in the 7.2 V and 5.4 V domains
-   With vb at 0.63 to 1.17 V the latch NMOS of lulad_fshift keeps little body bias, and the inverter that it drives trips below the level that the clamped pull-down reaches while the old state still holds the pull-up on. The static trip bench (python3 -m lulad.trip) gave -0.19 V of margin at ss_n40C_1v62, -0.11 V at tt and -0.02 V at ff in the 5.4 V domain, and 0.12 V in the 7.2 V domain at ss. A first variant with XDN2 at L = 2 um gave 0.31 V at ss but 0.13 V at sf, -40 C, rails -5%. Fix: lulad6_fshift lengthens XDN2 to 3 um and XDN1 to 2 um, and serves both lower domains. The 9 V domain keeps the drawn lulad_fshift (0.22 V at that sf crossing, make trip-crossings).
+   With vb at 0.63 to 1.17 V the latch NMOS of lulad_fshift keeps little body bias, and the inverter that it drives trips below the level that the clamped pull-down reaches while the old state still holds the pull-up on. The static trip bench (python3 -m lulad.trip) gave -0.19 V of margin at ss_n40C_1v62, -0.11 V at tt and -0.02 V at ff in the 5.4 V domain, and 0.12 V in the 7.2 V domain at ss. A first variant with XDN2 at L = 2 um gave 0.31 V at ss but 0.13 V at sf, -40 C, rails -5%. Fix: lulad6_fshift lengthens XDN2 to 3 um and XDN1 to 2 um, and serves both lower domains. The 9 V domain keeps the drawn lulad_fshift (0.22 V at that sf crossing, make crossings6).
 
 Quick runs without signoff's start-up file
    A deck run by hand read the latch's pulled-down level as 1.80 V where the same deck under signoff read 1.40 V, and at sf it stopped on the kit's model check (Pclm negative in one bin). signoff runs ngspice with ngbehavior=hsa and ng_nomodcheck. A helper's first sizing of the third sink set was off for the same reason (trim bit 2 carried about five times its share). Fix: scratch runs use signoff's .spiceinit through SPICE_USERINIT_DIR.
 
 Output stage holds that bypassed the limiter
    The limiter holds were first copied from lulad_outstage, with one tying the switch node of S5 to vbias5 under p5d. The falling shifter output rests near its clamp level for 10 to 15 ns, about 1.9 V above vbias5 in the 5.4 V domain, so the hold was still on when the inverter turned XM5D on, and g5 fell from 8.55 V to 0.57 V in 8 ns (|Vgs| 5.74 V on S5 at ss). Holds of L = 8 um limited the bypass but their channel charge pulled the limiter's inner node 0.6 V below vbias7 (5.10 V on XL7A at ff). Fix: no hold on the switch nodes of S7 and S5, and one short hold on the limiter's inner node (4.66 V worst in the stage bench).
+
+Channel charge on the weak pulls' inner node
+   The first crossing runs of lulad6 (make crossings6) put 11.51 V across XW5A and 11.20 V across XW7A in the drive at fs, 105 C, VDD 1.98 V, rails +5%, where the three sign-off corners stayed at 9.52 V. While S5 is on, the last device of its weak pull is saturated with its drain at vbias5. When XM5U drives g5 back to v9, that channel fills at once, and the charge drawn from the small inner node w5a took it from 7.8 V to -2.17 V for about 2 ns. Fix: a diode-connected PMOS from v5p4 under w5a and w7a conducts only below v5p4 - |vtp|. In the same run w5a then stayed above 3.86 V and the worst |Vds| was 9.53 V, with the other figures unchanged; at ff_105C_1v98 every figure was unchanged.
 
 Headroom of the third sink set
    At rails -5% the 5.4 V generator leaves about 0.36 V at the ia5 drain below its tap resistor. The unit sink needs 0.15 V of Vdsat at -40 C and its cascode about 0.04 V, so 0.1 V of margin on both needs 0.40 V. A cascode line 0.15 V below ncas, as planned, put the sink's drain near 0.30 V at tt, where the unit still gains about 1% of current per 0.1 V of drain, and ia5 came out 1.8% low against ia9. The built cell keeps the line at ncas with wide, weakly inverted cascodes, so ia5 is 0.6 to 0.7% low at every corner, and at ss the ia cascode enters triode (headroom -0.003 V at code 16, run headroom at ss_n40C_1v62). A third try lowered the line until the sink and its cascode shared the margin (cascode line diode XDL at w = 0.84 um), which gave 0.066 V of headroom at ss but put ia5 3.5% low (2.7% at tt) and rail - vbias5 at 4.32 V untrimmed, so it was not kept. The row sinks_headroom stays open in signoff/pending with the built cell's figure.

@@ -60,6 +60,13 @@ XW5F w5e v5p4 w5f v9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 XW5G w5f v5p4 w5g v9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW5H w5g v5p4 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* clamps under the first inner node of each pull
+* While the switch is on, the pull's last device is saturated with its drain at vbias. When the gate is driven
+* back to v9 its channel fills at once, and the charge drawn from the small inner node took it below ground
+* (11.5 V across XW5A at fs, 105 C, rails +5%). Each diode-connected PMOS conducts only below v5p4 - |vtp|.
+XC7 w7a w7a v5p4 v9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XC5 w5a w5a v5p4 v9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * weak pulls hold s3 and s1 off while both their drivers are off
 * g3 and g1 to ground, 0.11 to 0.18 uA while their switch is on
 XW3A g3 v1p8 w3a vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
