@@ -172,7 +172,7 @@ Its rows are the project's own, in signoff/lulad6.toml at the same three corners
 | drive_power, drive.power_uw | at most 450 uW | 198.9 uW | tt |
 | logic_bench, logic.failures | 0 | 0 | |
 
-Untrimmed, rail - vbias over the 30 dies spans 4.385 to 4.539 V on the 9 V generator, 4.397 to 4.569 V on the 7.2 V generator and 4.322 to 4.473 V on the 5.4 V generator, which CI prints after the sign-off runs. The 5.4 V generator sits about 65 mV below the others, as its follower runs at half the current of the other two (1 uA) and ia5 comes out 0.6 to 0.7% low against ia9. At rails -5% and -40 C that generator leaves too little voltage at the ia5 drain for a sink and a saturated cascode (review finding E1), so its ia cascode works in triode there. Three attempts are recorded in doc/failures.rst. At ff the quiescent power is 129 uW, which the typical-only row does not judge. The floating latch's trip margin at ten sf and fs crossings is in [doc/trip_crossings.rst](doc/trip_crossings.rst) (`make trip-crossings`), with 0.37 V least in the 5.4 V domain and 0.22 V in the 9 V domain, both at sf, -40 C, rails -5%. lulad6's new cells are not drawn yet.
+Untrimmed, rail - vbias over the 30 dies spans 4.385 to 4.539 V on the 9 V generator, 4.397 to 4.569 V on the 7.2 V generator and 4.322 to 4.473 V on the 5.4 V generator, which CI prints after the sign-off runs. The 5.4 V generator sits about 65 mV below the others, as its follower runs at half the current of the other two (1 uA) and ia5 comes out 0.6 to 0.7% low against ia9. At rails -5% and -40 C that generator leaves too little voltage at the ia5 drain for a sink and a saturated cascode (review finding E1), so its ia cascode works in triode there. Three attempts are recorded in doc/failures.rst. At ff the quiescent power is 129 uW, which the typical-only row does not judge. `make crossings6` runs the trip bench at ten sf and fs crossings, the drive at three crossings where a floating latch or the 3.6 V shifter is weakest, and both power-up orders with the passives at their far ends, into [doc/lulad6_crossings.rst](doc/lulad6_crossings.rst) (outside CI). The trip margin there is least at sf, -40 C, rails -5%: 0.37 V in the 5.4 V domain and 0.22 V in the 9 V domain. Its first run found 11.5 V across a weak pull device of S5 at fs, 105 C, rails +5%, which the sign-off corners had not shown, and the output stage was mended (doc/failures.rst). lulad6's new cells are not drawn yet.
 
 ## Use
 
@@ -186,7 +186,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
 | `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs in about 20 minutes with 8 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
-| `make trip-crossings` | lulad6's floating latch trip margin at ten sf and fs crossings, into doc/trip_crossings.rst (outside CI, about two minutes) |
+| `make crossings6` | lulad6's trip bench at ten sf and fs crossings, its drive at three crossings and both power-up orders at two, into doc/lulad6_crossings.rst (outside CI, 17 runs in about 15 minutes with 8 jobs) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
 
 `.ci/run` calls `make test` and prints signoff/pending.
