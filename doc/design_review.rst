@@ -312,19 +312,19 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - degrades the trim margin of the 5.4 V rail
      - lulad6_sinks builds its own cascode line from a copy on pg, grounded by the same hold. A line 0.15 V below ncas, as planned, left ia5 1.8% low against ia9, so the line sits at ncas with wide, weakly inverted cascodes, and the sinks keep the mirror's unit for matching.
      - headroom (least Vds above Vdsat of the third set) at every corner, the lulad6 trim rows at every corner and on 30 dies, and the untrimmed spread printed after the sign-off runs.
-     - trim rows met (5.4 V rail 4.416 V at ss after trim, 4.375 V worst of 30 dies, .ci/run at 667e613); headroom -0.003 V at ss against 0.1 V with ia5 0.7% low there, open in signoff/pending after three attempts (doc/failures.rst)
+     - trim rows met (5.4 V rail 4.416 V at ss after trim, 4.375 V worst of 30 dies, .ci/run at 322f945); headroom -0.003 V at ss against 0.1 V with ia5 0.7% low there, open in signoff/pending after three attempts (doc/failures.rst)
    * - E2
      - In the 5.4 V domain the floating shifter's latch NMOS loses its body bias, its inverter trips below the clamped low level, and S5 and S1 may never switch.
      - may block the 5.4 V and 1.8 V levels
      - The static trip bench found lulad_fshift at -0.19 V of margin in the 5.4 V domain and 0.12 V in the 7.2 V domain at ss. Both lower domains take lulad6_fshift, with XDN2 lengthened to 3 um and XDN1 to 2 um.
      - trip (python3 -m lulad.trip) with rows trip_margin_9, _7 and _5 of at least 0.2 V at every corner, make crossings6 (the trip bench at ten sf and fs crossings and the drive at three crossings), and the shifter delay rows of the drive bench.
-     - met, least margin 0.53 V (5.4 V domain, ss, .ci/run at 667e613) and 0.37 V at sf, -40 C, rails -5% (doc/lulad6_crossings.rst); the 9 V domain's lulad_fshift 0.22 V there
+     - met, least margin 0.53 V (5.4 V domain, ss, .ci/run at 322f945) and 0.37 V at sf, -40 C, rails -5% (doc/lulad6_crossings.rst); the 9 V domain's lulad_fshift 0.22 V there
    * - E3
      - A larger maximum step alone saves 35 to 50% at best while the clock runs, and lulad6 adds about nine whole-circuit runs.
      - degrades the CI budget
      - As D3: the clock runs only where the sequencer acts and each run is cut to what its figures need.
      - .ci/run's wall time and doc/bench_time.rst.
-     - met, 13.7 minutes on 8 cores with 81 minutes of CPU time before lulad6, and 23.0 minutes with lulad6 (138 minutes of run time, .ci/run at 667e613)
+     - met, 13.7 minutes on 8 cores with 81 minutes of CPU time before lulad6, and 24.8 minutes with lulad6 (143 minutes of run time, .ci/run at 322f945)
    * - E4
      - The plan put M6d and its limiter in the output stage's v9 n-well, but they are NMOS devices in the substrate, and XI6P needs a well at v6.
      - would fail LVS or DRC

@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. The `.ci/run` at 667e613, which added lulad6 and changed nothing of lulad's cells or benches, again gave SIGNOFF PASS for lulad, lulad_blocks and lulad_core and an identical electrical table for lulad. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. The `.ci/run` at 667e613 and again at 322f945, which added lulad6 and changed nothing of lulad's cells or benches, gave SIGNOFF PASS for lulad, lulad_blocks and lulad_core and an identical electrical table for lulad. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -151,7 +151,7 @@ lulad6 is a second top, spice/lulad6.spice, that drives the same load between si
                                           off3 off1 en0  -> lulad_shift3 x3 (v3p6)          -+   S9 S7 S5 S3 S1 S0
 ```
 
-Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 667e613 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending.
+Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 322f945 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending. A first run at 667e613, before the output stage's clamps (see below), gave the same figures to the digits shown, except a step settle of 481.42 against 481.53 ns.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -193,20 +193,20 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` at 667e613 took 23.0 minutes (1381 s) for `make test` on 8 cores with four configurations, against 13.0 minutes (779 s) at 1db9f09 before lulad6 was added, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 60 s of the build, signoff's spec check of lulad 12.0 minutes and of lulad6 8.7 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 138 minutes (83 for lulad, 53 for lulad6, whose drive takes about 6 minutes at each corner), so on 2 cores CI cannot take less than about 70 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` at 322f945 took 24.8 minutes (1486 s) for `make test` on 8 cores with four configurations (23.0 minutes at 667e613), against 13.0 minutes (779 s) at 1db9f09 before lulad6 was added, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 85 s of the build, signoff's spec check of lulad 12.7 minutes and of lulad6 8.9 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 143 minutes (87 for lulad, 54 for lulad6, whose drive takes about 6 minutes at each corner), so on 2 cores CI cannot take less than about 75 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit per block and the top lulad.spice |
+| spice/ | one subcircuit per block and the tops lulad.spice and lulad6.spice |
 | layout/ | one klayout.db script per drawn block, the picture script and the extraction configuration |
-| rtl/ | the sequencer (lulad_seq.sv) and its synthesis script |
+| rtl/ | the sequencers (lulad_seq.sv, lulad6_seq.sv) and their synthesis script |
 | flow/ | the sequencer's ORFS configuration, constraints and run script |
 | model/ | the Verilog-A model and the model bench's decks |
-| tb/ | the sequencer's Icarus testbench and its reset test on the routed netlist |
-| benches/ | ngspice decks of the sign-off benches, the trim deck, and the configurations of the crossing and mismatch runs |
-| lulad/ | measurements, the safe-operating-area check, the trim search, the model fit, the logic, flow and reset benches, the finger merge, the crossing and mismatch reports, the plots and the datasheet table |
+| tb/ | the sequencers' Icarus testbenches and lulad_seq's reset test on the routed netlist |
+| benches/ | ngspice decks of the sign-off benches (lulad6's in benches/lulad6/), the trim decks, and the configurations of the crossing and mismatch runs |
+| lulad/ | measurements, the safe-operating-area check, the trim search, the latch trip margin, the model fit, the logic, flow and reset benches, the finger merge, the crossing and mismatch reports, the plots and the datasheet table |
 | tests/ | pytest suite, with its own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open items |
-| doc/ | datasheet and its electrical table, design review, design failures, crossings and mismatch runs, plots |
+| doc/ | datasheet and its electrical table, design review, design failures, crossings of lulad and lulad6, mismatch runs, plots |
