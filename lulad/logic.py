@@ -38,9 +38,6 @@ def files(top):
     return (f"rtl/{top}.sv", f"tb/{top}_tb.sv"), f"{top}_tb.vvp", f"{top}_tb.log"
 
 
-SOURCES, IMAGE, LOG = files(TOP)
-
-
 def run(workdir, root=Path("."), top=TOP):
     workdir = Path(workdir)
     sources, image, log_file = files(top)

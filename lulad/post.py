@@ -28,11 +28,10 @@ def soa_lines(folder, vectors, start=None):
     return lines
 
 
-def commands(vectors):
-    """[(time, level code)] at each change of level[1:0], from the pins' crossings of half the supply."""
+def commands(vectors, width=2):
+    """[(time, level code)] at each change of the level pins, from their crossings of half the supply."""
     time, half = vectors["time"], raw.voltage(vectors, "vdd") / 2
-    bits = [raw.voltage(vectors, name) > half for name in ("level0", "level1")]
-    code = bits[0].astype(int) + 2 * bits[1].astype(int)
+    code = sum((raw.voltage(vectors, f"level{bit}") > half).astype(int) << bit for bit in range(width))
     changes = np.flatnonzero(np.diff(code)) + 1
     return [(float(time[index]), int(code[index])) for index in changes]
 

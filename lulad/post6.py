@@ -28,17 +28,9 @@ HALF_SWING_V = 2.25
 QUIESCENT_SPAN = 0.25e-6
 
 
-def commands(vectors):
-    """[(time, level code)] at each change of level[2:0], from the pins' crossings of half the supply."""
-    time, half = vectors["time"], raw.voltage(vectors, "vdd") / 2
-    code = sum((raw.voltage(vectors, f"level{bit}") > half).astype(int) << bit for bit in range(3))
-    changes = np.flatnonzero(np.diff(code)) + 1
-    return [(float(time[index]), int(code[index])) for index in changes]
-
-
 def levels(vectors):
     """[(command, end, rail or None)] of the ten levels after 0, the last ending with the data."""
-    steps = commands(vectors)
+    steps = post.commands(vectors, 3)
     if len(steps) != STEPS:
         raise ValueError(f"the bench should command {STEPS} steps, and {len(steps)} were found")
     unknown = [code for _, code in steps if code not in RAILS]

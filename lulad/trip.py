@@ -9,9 +9,10 @@ that level, both above vb, for both sides of the latch.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from . import trim
 
 # each domain's rail parameter and shifter; vb sits 4.5 V below the rail, as the trimmed generators hold it
 DOMAINS = {"9": ("v9", "lulad_fshift"), "7": ("v7p2", "lulad6_fshift"), "5": ("v5p4", "lulad6_fshift")}
@@ -124,13 +125,8 @@ def main():
     deck, log = folder / "trip.sp", folder / "trip.log"
     try:
         write_deck(deck, header, netlist)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode != 0:
-            raise TripError(f"ngspice exited with code {done.returncode}; see {log}")
-        lines = figures(parse(text))
-    except TripError as error:
+        lines = figures(parse(trim.simulate(deck, log)))
+    except (TripError, trim.TrimError) as error:
         print(f"trip: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -63,7 +63,7 @@ def test_counted_run(tmp_path):
     count, log = logic.run(work, tmp_path)
     assert count == 3
     assert "stand-in check" in log
-    assert (work / logic.LOG).read_text() == log
+    assert (work / logic.files(logic.TOP)[2]).read_text() == log
 
 
 @pytest.mark.parametrize("bench, reason", [("uncounted", "0 failure counts"), ("timed_out", "vvp exited"),
