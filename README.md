@@ -151,7 +151,7 @@ lulad6 is a second top, spice/lulad6.spice, that drives the same load between si
                                           off3 off1 en0  -> lulad_shift3 x3 (v3p6)          -+   S9 S7 S5 S3 S1 S0
 ```
 
-Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 322f945 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending. A first run at 667e613, before the output stage's clamps (see below), gave the same figures to the digits shown, except a step settle of 481.42 against 481.53 ns.
+Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 322f945 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending. A first run at 667e613, before the output stage's clamps (see below), gave the same figures to the digits shown, except a step settle of 481.42 against 481.53 ns. A last run at 733de71, which changed only the post scripts' shared code, gave the same verdicts and figures in 1337 s of `make test`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
