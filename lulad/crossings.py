@@ -27,9 +27,12 @@ CROSSINGS = {
     "ss_105C_1v62_rails_high_passives_low": "slow and hot at low VDD, rails +5%, resistors and capacitors low",
 }
 BENCHES = ["shifter", "loop", "startup", "trim", "rails_first", "vdd_first", "vdd_first_code31", "vdd_fast",
-           "supply_order", "rails_reapplied"]
-EXTRA = [("drive", "ss_105C_1v62_rails_low"), ("rails_reapplied_2us", "tt_27C_1v80")]
-CORNERS = {**CROSSINGS, "tt_27C_1v80": "the typical sign-off corner, for the 2 us re-apply alone"}
+           "together", "supply_order", "rails_reapplied"]
+EXTRA = [("drive", "ss_105C_1v62_rails_low"), ("together", "ff_105C_1v62_rails_low"),
+         ("rails_reapplied_2us", "tt_27C_1v80")]
+CORNERS = {**CROSSINGS,
+           "ff_105C_1v62_rails_low": "fast and hot at low VDD, rails -5%, resistors and capacitors low, for together alone",
+           "tt_27C_1v80": "the typical sign-off corner, for the 2 us re-apply alone"}
 
 # sign-off decks with one setting changed, written into build/decks before the runs
 DECKS = Path("build/decks")

@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the raw file and netlist of one run.
 
-python3 -m lulad.post drive | power_up | vdd_fast | supply_order | vdd_absent | rails_reapplied | stage | bias_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
+python3 -m lulad.post drive | power_up | vdd_fast | together | supply_order | vdd_absent | rails_reapplied | stage | bias_up, run by signoff after the deck, in the project's root with SIGNOFF_DIR set.
 """
 
 import os
@@ -181,7 +181,15 @@ def bias_peaks(vectors):
 
 
 def vdd_fast(folder):
-    vectors = raw.read(folder / "vdd_fast.raw")
+    return ramped(folder, "vdd_fast")
+
+
+def together(folder):
+    return ramped(folder, "together")
+
+
+def ramped(folder, bench):
+    vectors = raw.read(folder / f"{bench}.raw")
     return bias_peaks(vectors) + soa_lines(folder, vectors)
 
 
@@ -304,7 +312,7 @@ def run(argv, benches, module="lulad.post"):
 
 
 def main(argv):
-    run(argv, {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "supply_order": supply_order,
+    run(argv, {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "together": together, "supply_order": supply_order,
                "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied, "stage": stage, "bias_up": bias_up})
 
 

@@ -257,6 +257,18 @@ def test_vdd_fast_needs_its_raw_file(tmp_path):
         post.vdd_fast(tmp_path)
 
 
+def test_together_reads_its_own_raw_file(tmp_path):
+    time = np.linspace(0.0, 20e-6, 201)
+    vectors = {"time": time, "v(v9)": 9.0 + 0 * time, "v(v6)": 6.0 + 0 * time,
+               "v(vbias9)": 4.5 + 0 * time, "v(vbias6)": 1.5 + 0 * time, "v(out)": 0 * time}
+    write(tmp_path / "vdd_fast.raw", vectors)
+    deck(tmp_path, ["xl9 out vbias9 v9 v9 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(ValueError, match="no such"):
+        post.together(tmp_path)
+    write(tmp_path / "together.raw", vectors)
+    assert figures(post.together(tmp_path))["vgs_max_v"] == pytest.approx(4.5, abs=1e-6)
+
+
 # rails re-applied
 
 def reapplied_vectors(bump9=0.3, early=1.0):
