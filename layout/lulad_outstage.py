@@ -354,7 +354,36 @@ rect("li", RING_X + 0.1, w3_rows[-1] - 0.085, w3_ends[0], w3_rows[-1] + 0.085)
 via(w3_head[0], w3_head[1])
 track(w3_head[0], V3_X, w3_head[1])
 
-ring_bottom = w3_head[1] - 0.17 - 0.3 - TAP
+# clamps under the g3 pull, one strap down from each link between its rows
+# Straps from the same end step inwards by one clamp pitch, the upper node furthest in, so none cross.
+CLAMP_PITCH = 1.6
+clamp_y = w3_head[1] - 0.6 - 0.42
+clamp_pad_y = clamp_y - 0.33
+bus_y = clamp_pad_y - 0.45
+sources = []
+for i in range(5):
+    right = i % 2 == 0
+    link_x = w3_ends[1] if right else w3_ends[0]
+    link_y = (w3_rows[i] + w3_rows[i + 1]) / 2
+    steps = (4 - i) // 2
+    x = link_x - steps * CLAMP_PITCH if right else link_x + steps * CLAMP_PITCH
+    mcon(link_x, link_y)
+    rect("met1", link_x - 0.145, link_y - 0.13, link_x + 0.145, link_y + 0.13)
+    rect("met1", min(x, link_x) - 0.13, link_y - 0.13, max(x, link_x) + 0.13, link_y + 0.13)
+    strap(x, clamp_y + 0.1, link_y)
+    (left, right_stripe), gates = fet("ndiff", x - 0.92 if right else x - SD / 2, clamp_y, 0.42, [0.5],
+                                      metal=(0, 1), below=clamp_pad_y)
+    source = left if right else right_stripe
+    gate = sum(gates[0]) / 2
+    poly_contact(gate, clamp_pad_y, metal=False)
+    rect("li", min(gate, x) - 0.085, clamp_pad_y - 0.085, max(gate, x) + 0.085, clamp_pad_y + 0.085)
+    rect("li", x - 0.085, clamp_pad_y - 0.085, x + 0.085, clamp_y + 0.1)
+    strap(source, bus_y - 0.16, clamp_y + 0.3)
+    via(source, bus_y)
+    sources.append(source)
+track(min(sources), V3_X, bus_y)
+
+ring_bottom = bus_y - 0.15 - 0.3 - TAP
 ring("ptap", RING_X, ring_bottom, RING_XR, TOP + 0.4 + TAP, splits=(split_1 - TAP, split_2),
      ties={3: [s0[0], s0[2], s0[4]]})
 
@@ -409,7 +438,7 @@ v6_rail = rect("met2", V6_X - 0.2, LOW_RAIL[0], s6_x + 6.6, LOW_RAIL[1])
 rect("met2", V6_X - 0.2, v6_bottom + 0.8, V6_X + 0.2, LOW_RAIL[1])
 vss_rail = rect("met2", RING_X, HIGH_RAIL[0], RING_XR, HIGH_RAIL[1])
 v3_rail = rect("met2", RING_X, LOW_RAIL[0], RING_XR, LOW_RAIL[1])
-rect("met2", V3_X - 0.2, w3_head[1] - 0.15, V3_X + 0.2, LOW_RAIL[1])
+rect("met2", V3_X - 0.2, bus_y - 0.15, V3_X + 0.2, LOW_RAIL[1])
 vbias_trunk = trunk(VBIAS_X, xl3_head[1], T1)
 trunk(N6D_X, T6, head_y)
 trunk(G3_X, T7, BAR)
