@@ -127,7 +127,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. include:: electrical.rst
 
-Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), which were run outside CI on the tree of that sign-off run.
+Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), and the together rows also at ff, 105 C, VDD 1.62 V, passives low, rails -5%. These were run outside CI on the circuit of that sign-off run.
 
 Behavioural model
 -----------------

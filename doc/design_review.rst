@@ -330,4 +330,10 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - would fail LVS or DRC
      - Only S9, S6, M6u and S6's weak pulls share the v9 well. XI6P shares a v6 well with M3u and the S3 limiter, whose bodies are also at v6, and every NMOS device sits in a p-tap compartment of the substrate.
      - DRC and LVS of lulad_outstage in lulad_blocks, and every whole-circuit row with the output stage extracted.
-     - met, no DRC error in the kit's KLayout deck or Magic's full rules, 30 devices and 12 ports matched
+     - met, no DRC error in the kit's KLayout deck or Magic's full rules, 35 devices and 12 ports matched
+   * - F1
+     - With VDD ramped alongside the rails, M3d pulls g3 down while S3's weak pull conducts, and channel charge takes w3a to 11.45 V.
+     - blocks SOA rows
+     - Clamps from each inner node to v3.
+     - together, every corner and crossing.
+     - met

@@ -90,6 +90,9 @@ Floating latches after the wire-load estimates went
 VDD removed with a level held
    In scratch runs at tt the floating latches kept their state when VDD fell with a level held, so S9, S6 or S3 stayed on (never two together). A latch in the hv to vb domain has no VDD information and no weak pull can overturn it without static current. The datasheet requires rst_n low before VDD falls.
 
+Channel charge on S3's weak pull-down
+   The bench together ramps VDD and vref in 9 us with the rails in 10 us, rst_n low and the host's clock running at full swing. At ff, 105 C, VDD 1.62 V, passives low, rails -5% the off-drivers engaged late in the ramp, and M3d pulled g3 from 0.65 V to ground at 5.22 us while the six 20 um devices of the g3 pull were weakly on. Their channel charge landed on w3a, which holds only its junctions and wiring, and took it to 11.45 V (11.42 V of |Vds| on XW3A, 10.24 V of |Vgd| on XW3B). At the sign-off corners the inner nodes reached 4.3 to 6.6 V with v3 near 1.3 V and nothing driving them. With the clock following VDD the off-drivers engaged earlier and w3a reached 5.08 V at the same crossing, so the power-up benches, which ramp VDD and the rails one after the other, never showed it. Fix: a diode-connected NMOS from each of the five inner nodes to v3, which conducts only above v3 + vtn. In the same runs every inner node stayed at or below 2.28 V, and the worst figures of the bench are on other devices.
+
 Sequencer and simulation
 ------------------------
 

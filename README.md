@@ -85,7 +85,7 @@ The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails 
 
 A rail that ramps while the sinks are already on (VDD first, or the rails removed and re-applied with VDD held) needs G to rise with A. The rail-side mirror of ib charges a 0.39 pF MIM capacitor from ib to ground on every ramp, and its copy puts the same current into G, which matches G's own capacitance to ground. The current therefore grows with the ramp rate as G's demand does, and rail - vbias stays near its settled value on any ramp of 10 us or slower. The bench rails_reapplied removes the rails and re-applies them in 10 us with VDD held, at trim code 31, then commands 0-9-0, and its rows hold the rise of each rail - vbias above its settled value within 0.2 V. Before the capacitor it rose 0.575 V at tt_27C_1v80 (doc/failures.rst).
 
-Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst) (`make crossings`, 92 runs outside CI on the trees 1db9f09 and 6c44a2d, whose spice/ and layout/ are those of the CI run above, all seven analog blocks extracted; 1db9f09 carried an uncommitted change to this README only). The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst |Vgs| figures are 4.97 V in supply_order (ninth crossing), 4.93 V in rails_reapplied (ss, 105 C, VDD 1.62 V, rails -5%), 4.90 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, and 4.76 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 6.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 50 mV and |Vgs| 4.87 V. The supply_order settle reaches 18.0 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 15.9 us with only the core drawn, 18.8 us before the sink gate's over node was sped up, and the 20 us limit. The review's aim of 15 us stays open in signoff/pending.
+Every row is met at the nine crossings of [doc/corners.rst](doc/corners.rst), and the rows of together also at a tenth (ff, 105 C, VDD 1.62 V, passives low, rails -5%), in `make crossings` (102 runs outside CI on tree 5d0a4d6, whose spice/ and layout/ are those of the CI run above, all seven analog blocks extracted). At that tenth crossing together found 11.42 V across XW3A, a device of S3's weak pull, before the pull's inner nodes were clamped (doc/failures.rst), and it now gives 8.55 V there, on another device. Over the ten crossings together gives at most 4.73 V of |Vgs| and 9.46 V of |Vds|. The ninth crossing (ss, 105 C, VDD 1.62 V, passives low, rails +5%) is where the review found its worst rail ramp (finding D1). The worst |Vgs| figures are 4.97 V in supply_order (ninth crossing), 4.93 V in rails_reapplied (ss, 105 C, VDD 1.62 V, rails -5%), 4.90 V in vdd_first at trim code 31 (ss, 27 C, VDD 1.62 V, rails +5%), against 5.47 V at the ninth crossing before the ramp capacitor, and 4.76 V in vdd_fast. rails_reapplied's rise of rail - vbias is at most 6.0 mV. With the rails re-applied in 2 us at tt_27C_1v80, faster than the specification allows, the rise is 50 mV and |Vgs| 4.87 V. The supply_order settle reaches 18.0 us (ff, 105 C, VDD 1.98 V, passives high) after VDD returns in 1 us from its dip, against 15.9 us with only the core drawn, 18.8 us before the sink gate's over node was sped up, and the 20 us limit. The review's aim of 15 us stays open in signoff/pending.
 
 A drive run at tt_27C_1v80 with reltol 1e-5 (`make reltol`, outside CI, on tree 35d83b4, with only the core drawn and the earlier sequencer) gave 516.2 ns of settle, 230.2 uW, 81.3 uW quiescent and 4.60 V of |Vgs|, against 516.0 ns, 230.2 uW, 81.3 uW and 4.59 V at 1e-4 on the same tree.
 
@@ -125,7 +125,7 @@ Each block is drawn by a short klayout.db script in layout/ that writes build/gd
 | lulad_railgen | 77.6 x 103.0 um | R2 as one serpentine of six 11-leg segments over an n-well tied to the rail, with a dummy leg at each side and the tap resistor at its end, under the 5 pF hold MIM; replica diode and follower side by side in the same orientation; the clamp in its own n-well at vbias; the rail well 1 um inside each side edge, so two copies side by side keep 2 um between their wells |
 | lulad_sinkgate | 130.0 x 113.0 um | divider and tail as segmented resistors in one array; the lockout pair ABBA between the divider's ra and nd taps; NMOS in a p-tap ring, PMOS in one n-well at VDD; the three MIM capacitors beside hold, over and released |
 | lulad_shift3 | 21.8 x 10.1 um | input inverter in a VDD n-well 2 um from the v3 well; latch and output buffer in the v3 well, the buffer on the side of out; the 20 um channel of the pull-up that acts without VDD sets the width |
-| lulad_outstage | 46.2 x 29.3 um | S9, S6, M6u and S6's weak pulls in one v9 n-well; XI6P, M3u and the S3 limiter (body at v6) in a v6 n-well 3.8 um away; each well in an n-tap ring and the NMOS devices in three p-tap compartments; out on a 3.95 um met3 bus, 2.5 mA/um at 10 mA against the 6.8 mA/um average that the kit's technology LEF gives for met3 at 90 C (it gives none at 105 C) |
+| lulad_outstage | 46.2 x 31.0 um | S9, S6, M6u and S6's weak pulls in one v9 n-well; XI6P, M3u and the S3 limiter (body at v6) in a v6 n-well 3.8 um away; each well in an n-tap ring and the NMOS devices in three p-tap compartments, with the clamps of S3's weak pull in a row under it; out on a 3.95 um met3 bus, 2.5 mA/um at 10 mA against the 6.8 mA/um average that the kit's technology LEF gives for met3 at 90 C (it gives none at 105 C) |
 
 The four blocks drawn after the core, and the rail generator's R2 in particular, keep their schematic sizes: Magic counts each bend of the serpentine at its 1 um pitch as 1 um of length, so each R2 segment of 11 legs of 75.725 um extracts as 842.975 um against 843 um. The sink gate's resistors are listed in its schematic segment by segment, as drawn, because each segment carries its own contact heads.
 
@@ -184,7 +184,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
 | `make flow` | places and routes the sequencer with the kit's stock ORFS flow into build/flow (about two minutes) |
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
-| `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 92 runs in about 20 minutes with 8 jobs) |
+| `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, together at a tenth, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 102 runs in about 56 minutes with 8 jobs) |
 | `make mismatch-trim`, `make mismatch-vdd-absent` | 200 dies of the trim and 30 of vdd_absent, into doc/mismatch.rst (outside CI) |
 | `make crossings6` | lulad6's trip bench at ten sf and fs crossings, its drive at three crossings and both power-up orders at two, into doc/lulad6_crossings.rst (outside CI, 17 runs in about 15 minutes with 8 jobs) |
 | `make reltol` | the drive bench at tt_27C_1v80 with reltol 1e-5 (outside CI) |
