@@ -103,11 +103,11 @@ Power-up, power-down and reset
 
 rst_n must be low while VDD rises, and must be asserted before VDD falls, because the floating shifters hold their state when VDD is removed with a level held. Assertion clears every on-driver at once, and the off-drivers of S6 and S3 engage one clock later. After reset no level is held, so any command, 0 included, starts a sequence. The first command's on-driver appears on the sixth rising edge of clk after rst_n is released.
 
-VDD, the rails and vref may come up in any order, with VDD ramps from 1 us to 1 ms. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
+VDD, the rails and vref may come up in any order with respect to each other, with VDD ramps from 1 us to 1 ms, but v6 must never lead v9: v9 must come up no later than v6 and go down no earlier. v6 ahead of v9 fails, because S6's n-well and its off level are both on v9, so S6 is not held off, its source junction to the n-well is forward biased, and it conducts between the two rails. The generator sinks are held off until vref is present, VDD is above an undervoltage lockout of about 1.53 V and the converter regulates, so vbias9 and vbias6 start near their rails and approach their targets from below. They settle within 20 us of the later of VDD and vref, and a level command must wait for that. When VDD falls below about 1.49 V, or vref is removed, the sinks are dropped until the conditions hold again, and vbias drifts back towards its rail. The lockout is a brown-out guard and not a supply monitor: below 1.62 V the macro is outside its specification.
 
 With VDD held, the rails may be removed and re-applied with ramps of 10 us or slower. While a rail ramps with the sinks on, rail - vbias stays within 0.2 V of its settled value at any trim code (the rails_reapplied rows, at code 31).
 
-To power down, assert rst_n and then remove VDD and the rails in any order. With the rails up and VDD at 0 V every output switch stays off and the rails draw under 1 uA (the vdd_absent rows).
+To power down, assert rst_n and then remove VDD and the rails in any order, with v9 going down no earlier than v6. With the rails up and VDD at 0 V every output switch stays off and the rails draw under 1 uA (the vdd_absent rows).
 
 .. image:: power_up.png
    :width: 800
@@ -126,6 +126,8 @@ Electrical characteristics
 Every row of the specification and the project's own rows, with the worst figure over the corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98 (or over 30 mismatch dies at tt_27C_1v80), from the sign-off run named in the README. "analog extracted" means all seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) simulated from their extracted layouts, and the sequencer from its synthesised netlist on the kit's cells. The logic rows come from the RTL, the routed netlist and the routed layout of the sequencer.
 
 .. include:: electrical.rst
+
+The rows vbias9_settle_rails_first and vbias6_settle_rails_first come from a bench that brings up the rails first and then ramps VDD and vref in 10 us, so they are the worst settle for that ramp only and not for every allowed VDD ramp. The supply_order rows, where VDD also returns in 1 us, give later settles.
 
 Every row also holds at the nine corner crossings of doc/corners.rst (fast and slow process at both temperature ends with VDD and the rails at both ends, and passives high and low), and the together rows also at ff, 105 C, VDD 1.62 V, passives low, rails -5%. These were run outside CI on the circuit of that sign-off run.
 

@@ -337,3 +337,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Clamps from each inner node to v3.
      - together, every corner and crossing.
      - met
+   * - F2
+     - The datasheet let v6 lead v9, turning S6 on between the rails, and gave rails-first settles without their 10 us VDD ramp.
+     - misleads a user
+     - The datasheet orders v9 and v6 and names the ramp.
+     - none
+     - mended

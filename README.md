@@ -31,7 +31,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | trim_bias6, trim.bias6_v | 4.2 to 4.8 V | 4.469 to 4.519 V | ss, ff |
 | trim_bias9_mismatch | 4.2 to 4.8 V | 4.489 to 4.518 V | 30 dies |
 | trim_bias6_mismatch | 4.2 to 4.8 V | 4.445 to 4.548 V | 30 dies |
-| vbias9 / vbias6 settle, rails first | at most 20 us | 11.3 / 11.8 us | ss |
+| vbias9 / vbias6 settle, rails first, then VDD and vref in 10 us | at most 20 us | 11.3 / 11.8 us | ss |
 | vbias9 / vbias6 settle, VDD first | at most 20 us | 3.05 / 2.89 us | ss |
 | quiescent, drive.quiescent_uw | at most 120 uW | 81.3 uW | tt |
 | drive_power, drive.power_uw | at most 450 uW | 230 uW | tt |
@@ -81,7 +81,7 @@ The project adds rows of its own.
 
 Against the run at ca49249, which had only the core drawn, the figures that moved most are slower bias settles and a slower start: supply_order at ss 12.8 to 14.2 us (vbias9) and 13.4 to 14.8 us (vbias6), rails_first at ss 10.6 to 11.3 us and 11.1 to 11.8 us, vdd_first at ss 2.55 to 3.05 us, converter_start at ss 3.48 to 3.98 us, and the shifter delay at ss 6.04 to 6.30 ns. Scratch runs of the sink gate alone in supply_order gave about 1.3 us of the first change, from the wiring on its slow nodes (about 24 fF on e and 18 fF on over), and of the output stage alone 0.21 ns of shifter delay at tt, from the wiring on the switch gates. The other changes were not traced to one block.
 
-The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
+VDD, the rails and vref may come up and go down in any order with respect to each other, but v6 must never lead v9: v9 comes up no later than v6 and goes down no earlier, because S6's n-well and its off level are on v9 and S6 would otherwise conduct between the two rails. The benches ramp VDD in 1 us, 10 us, 20 us and 1 ms, bring up VDD and the rails in both orders, and apply vref before and after VDD. In each, rail - vbias is bounded by lulad_sinkgate, which holds the generator cascodes off until vref is present, VDD is above an undervoltage lockout set against vref (release near 1.53 V, drop near 1.49 V) and a copy of the OTA's M1 current shows that the converter regulates, and then latches the release until the lockout or a restart of the converter clears it. The sinks are therefore never fed the converter's start-up, slew or headroom-loss current, and rail - vbias approaches its target from below. The cell and its revision were each reviewed before they were merged (doc/design_review.rst, R4 and R5), and its failures on the way are in doc/failures.rst. It costs a slower settle after the later supply (11.0 us against 4.75 us before it, rails first at ss) and 3.4 uW of quiescent power (81.3 against 77.9 uW).
 
 A rail that ramps while the sinks are already on (VDD first, or the rails removed and re-applied with VDD held) needs G to rise with A. The rail-side mirror of ib charges a 0.39 pF MIM capacitor from ib to ground on every ramp, and its copy puts the same current into G, which matches G's own capacitance to ground. The current therefore grows with the ramp rate as G's demand does, and rail - vbias stays near its settled value on any ramp of 10 us or slower. The bench rails_reapplied removes the rails and re-applies them in 10 us with VDD held, at trim code 31, then commands 0-9-0, and its rows hold the rise of each rail - vbias above its settled value within 0.2 V. Before the capacitor it rose 0.575 V at tt_27C_1v80 (doc/failures.rst).
 
@@ -165,7 +165,7 @@ Its rows are the project's own, in signoff/lulad6.toml at the same three corners
 | soa_vgs / vds / vgd_vdd_first | 5.5 / 10.5 / 10.5 V | 4.59 / 9.45 / 9.45 V | ss, ff |
 | trim_bias9 / 7 / 5, trim.biasN_v | 4.2 to 4.8 V | 4.477 to 4.527 / 4.473 to 4.522 / 4.416 to 4.446 V | ss, ff |
 | trim_bias9 / 7 / 5_mismatch, 30 dies | 4.2 to 4.8 V | 4.483 to 4.511 / 4.443 to 4.565 / 4.375 to 4.492 V | tt |
-| vbias9 / 7 / 5_settle_rails_first | at most 20 us | 12.6 / 12.8 / 15.2 us | ss |
+| vbias9 / 7 / 5_settle_rails_first, VDD and vref in 10 us | at most 20 us | 12.6 / 12.8 / 15.2 us | ss |
 | vbias9 / 7 / 5_settle_vdd_first | at most 20 us | 4.0 / 3.4 / 6.8 us | ss |
 | sinks_headroom, headroom.headroom_v | at least 0.1 V | -0.003 V (missed, pending) | ss |
 | quiescent, drive.quiescent_uw | at most 120 uW | 104.6 uW | tt |
