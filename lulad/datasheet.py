@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # what each bench simulates
 SOURCES = {
     "drive": "analog extracted", "rails_first": "analog extracted", "vdd_first": "analog extracted",
-    "vdd_fast": "analog extracted", "together": "analog extracted", "supply_order": "analog extracted", "vdd_absent": "analog extracted",
+    "vdd_fast": "analog extracted", "together": "analog extracted", "supply_order": "analog extracted",
+    "vdd_absent": "analog extracted",
     "shifter": "analog extracted", "trim": "analog extracted", "loop": "analog extracted",
     "startup": "analog extracted", "rails_reapplied": "analog extracted", "model": "model against analog extracted",
     "logic": "RTL", "reset": "routed netlist", "flow": "routed layout",

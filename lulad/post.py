@@ -312,8 +312,9 @@ def run(argv, benches, module="lulad.post"):
 
 
 def main(argv):
-    run(argv, {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "together": together, "supply_order": supply_order,
-               "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied, "stage": stage, "bias_up": bias_up})
+    run(argv, {"drive": drive, "power_up": power_up, "vdd_fast": vdd_fast, "together": together,
+               "supply_order": supply_order, "vdd_absent": vdd_absent, "rails_reapplied": rails_reapplied,
+               "stage": stage, "bias_up": bias_up})
 
 
 if __name__ == "__main__":

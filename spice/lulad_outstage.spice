@@ -45,8 +45,8 @@ XW3F w3e v3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 
 * clamps on every inner node of the g3 pull
 * When VDD comes up with the rails, M3d can pull g3 down while the chain is weakly on, and the channel
-* charge of the long devices lands on inner nodes that hold only their junctions (10.8 V across XW3A).
-* Each diode-connected NMOS conducts only above v3 + vtn, where no node sits in normal operation.
+* charge of the long devices lands on inner nodes that hold only their junctions. Each diode-connected
+* NMOS conducts only above v3 + vtn, where no node sits in normal operation.
 XC3A w3a w3a v3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC3B w3b w3b v3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC3C w3c w3c v3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
