@@ -16,7 +16,7 @@ LULAD is a SKY130 hard macro for a microcontroller that drives a piezoelectric m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit 1db9f09 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on signoff/lulad.toml, signoff/lulad_blocks.toml and signoff/lulad_core.toml, all three with the verdict SIGNOFF PASS and the lock check passed). A second run at 7129cc3, which differs from 1db9f09 in documents, plots and the crossings report's wording only, gave the same verdicts, an identical electrical table for lulad and the same worst figures for the rows of lulad_blocks and lulad_core, in 737 s of `make test`. The `.ci/run` at 667e613 and again at 322f945, which added lulad6 and changed nothing of lulad's cells or benches, gave SIGNOFF PASS for lulad, lulad_blocks and lulad_core and an identical electrical table for lulad. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree at commit dfa35d6 with an empty HOME, beside the lock folder (`make test`, then `signoff run` on each configuration in signoff/, with the verdict SIGNOFF PASS and the lock check passed for lulad, lulad_blocks and lulad_core). Against the run at 322f945, before the output stage's clamps and the bench together, every figure of lulad's electrical table stayed within 1.5% except four that are percentages or near zero: the largest switch gate drive with VDD absent (5.6 to 4.6 mV), the model's drive power error at ff (-0.304 to -0.297%), and its settle errors (0.183 to 0.189% and 0.149 to 0.165%). The rows of lulad_blocks and lulad_core kept their worst figures, and lulad6 ended SIGNOFF OPEN with the same figures as before and the one pending row. All seven analog blocks (the converter, its mirror array, the sink gate, the rail generators, the floating and 3 V shifters and the output stage) are simulated from their extracted layouts (Magic's capacitance extraction with parallel fingers merged), and the sequencer from its synthesised netlist on the kit's cells. The wiring between blocks keeps its estimated loads, as the macro's top level is not drawn. Worst values are over the three corners tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and over 30 mismatch dies at tt for the mismatch rows. Every row with its full wording is in the datasheet's electrical table ([doc/electrical.rst](doc/electrical.rst), generated from this run by `make plots`).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -68,16 +68,17 @@ The project adds rows of its own.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.46 V | ss, ff |
-| vdd_absent_rail_current | at most 20 uA | 0.144 uA | ff |
-| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.006 V | ff |
+| vdd_absent_vgs / vds / vgd (rails up, VDD at 0 V, 5 s) | 5.5 / 10.5 / 10.5 V | 3.48 / 9.45 / 9.45 V | ss, ff |
+| vdd_absent_rail_current | at most 20 uA | 0.146 uA | ff |
+| vdd_absent_switches_off (largest switch gate drive) | at most 0.5 V | 0.005 V | ff |
 | shifter_delay_mismatch (30 dies) | at most 25 ns | 4.99 ns | tt |
 | vdd_fast_vgs / vds / vgd (rails up, VDD in 1 us, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.69 / 9.51 / 9.51 V | ff |
-| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.89 / 9.56 / 9.61 V | ff |
-| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 14.2 / 14.8 us | ss |
+| together_vgs / vds / vgd (VDD and vref in 9 us with the rails in 10 us, rst_n low, the host's clock running) | 5.5 / 10.5 / 10.5 V | 4.62 / 9.45 / 9.45 V | ff |
+| supply_order_vgs / vds / vgd (vref before and after VDD, 20 us and 1 ms ramps, a dip and a removal of VDD) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.56 / 9.61 V | ff |
+| supply_order_vbias9 / vbias6_settle (worst of five returns of VDD or vref) | at most 20 us | 14.3 / 14.8 us | ss |
 | rails_reapplied_vgs / vds / vgd (VDD held, rails removed and re-applied in 10 us, code 31, then 0-9-0) | 5.5 / 10.5 / 10.5 V | 4.88 / 9.51 / 9.51 V | ss, ff |
 | rails_reapplied_bias9 / bias6_rise (rail - vbias above its settled value after the rails return) | at most 0.2 V | 0.000 / 0.027 V | ss |
-| model_steps_settle / model_jumps_settle (model settle less transistor settle, 0-3-6-9-6-3-0 and 0-6-0-9-3-9-0) | -5 to 5 % | 0.43 / 0.15 % | ff, tt |
+| model_steps_settle / model_jumps_settle (model settle less transistor settle, 0-3-6-9-6-3-0 and 0-6-0-9-3-9-0) | -5 to 5 % | 0.43 / 0.16 % | ff, tt |
 
 Against the run at ca49249, which had only the core drawn, the figures that moved most are slower bias settles and a slower start: supply_order at ss 12.8 to 14.2 us (vbias9) and 13.4 to 14.8 us (vbias6), rails_first at ss 10.6 to 11.3 us and 11.1 to 11.8 us, vdd_first at ss 2.55 to 3.05 us, converter_start at ss 3.48 to 3.98 us, and the shifter delay at ss 6.04 to 6.30 ns. Scratch runs of the sink gate alone in supply_order gave about 1.3 us of the first change, from the wiring on its slow nodes (about 24 fF on e and 18 fF on over), and of the output stage alone 0.21 ns of shifter delay at tt, from the wiring on the switch gates. The other changes were not traced to one block.
 
@@ -151,7 +152,7 @@ lulad6 is a second top, spice/lulad6.spice, that drives the same load between si
                                           off3 off1 en0  -> lulad_shift3 x3 (v3p6)          -+   S9 S7 S5 S3 S1 S0
 ```
 
-Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 322f945 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending. A first run at 667e613, before the output stage's clamps (see below), gave the same figures to the digits shown, except a step settle of 481.42 against 481.53 ns. A last run at 733de71, which changed only the post scripts' shared code, gave the same verdicts and figures in 1337 s of `make test`.
+Its rows are the project's own, in signoff/lulad6.toml at the same three corners with the five rails at -5% on the slow corner and +5% on the fast one. They repeat the specification's rows for six levels, and nothing of lulad's configurations changes. The figures below come from the `.ci/run` at 322f945 on a clean clone with an empty HOME, where `signoff run signoff/lulad6.toml` ended SIGNOFF OPEN, with every row met except sinks_headroom, which is listed in signoff/pending. A first run at 667e613, before the output stage's clamps (see below), gave the same figures to the digits shown, except a step settle of 481.42 against 481.53 ns. Later runs at 733de71 and at dfa35d6, which changed nothing of lulad6's cells or benches, gave the same verdicts and figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -176,7 +177,7 @@ Untrimmed, rail - vbias over the 30 dies spans 4.385 to 4.539 V on the 9 V gener
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the settle aim of review finding D4 and lulad6's sink headroom.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the assembled macro, not built yet, CI's run time, the settle aim of review finding D4 and lulad6's sink headroom.
 
 | command | what it does |
 |---|---|
@@ -193,7 +194,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` at 322f945 took 24.8 minutes (1486 s) for `make test` on 8 cores with four configurations (23.0 minutes at 667e613), against 13.0 minutes (779 s) at 1db9f09 before lulad6 was added, and 24.0 minutes before the whole-circuit benches were shortened. The flow took 85 s of the build, signoff's spec check of lulad 12.7 minutes and of lulad6 8.9 minutes, and lulad_blocks and lulad_core under half a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 143 minutes (87 for lulad, 54 for lulad6, whose drive takes about 6 minutes at each corner), so on 2 cores CI cannot take less than about 75 minutes, inside the 120-minute limit. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` at dfa35d6 took 52.5 minutes (3152 s) for `make test` on 8 cores with four configurations, against 24.8 minutes (1486 s) at 322f945, over the 30 minutes that CI aims at. The flow took 158 s of the build, signoff's spec check of lulad 29.7 minutes and of lulad6 17.2 minutes, and lulad_blocks and lulad_core under a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 328 minutes (214 for lulad, 108 for lulad6). Most of the rise is the machine: lulad6's runs, which did not change, took 108 minutes against 54 at 322f945, and the flow 158 s against 85 s, so this machine runs the same work about twice as slowly. The bench together adds 26.5 minutes of run time here (three runs of 454 to 574 s). On 2 cores of this machine CI cannot take less than about 164 minutes, over the 120-minute limit, and at the speed of the 322f945 run about 80 minutes. The overrun is listed in signoff/pending. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
