@@ -76,6 +76,7 @@ build/soa/stage.save: benches/stage.sp $(wildcard spice/*.spice) $(MERGED) $(BUF
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m lulad.hvi $(GDS)
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; done
 	$(PYTHON) -m lulad.mismatch spread build/signoff/lulad6

@@ -343,3 +343,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The datasheet orders v9 and v6 and names the ramp.
      - none
      - mended
+   * - F3
+     - hvi ended at the edge of the 3 V shifter, the output stage and the floating shifter, 0.125 um from a tap against 0.18 um (hvdifftap.22), a rule the sign-off's DRC does not report.
+     - breaks a kit rule
+     - hvi 0.18 um beyond those blocks.
+     - lulad.hvi on every drawn block in make test; tests/test_hvi.py.
+     - met

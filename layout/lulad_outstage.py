@@ -453,7 +453,8 @@ top.shapes(layout.layer(*LAYERS["psdm"])).insert(psdm.sized(190).sized(-190))
 nsdm = (kinds["ndiff"] + kinds["ntap"]).sized(125).merged()
 top.shapes(layout.layer(*LAYERS["nsdm"])).insert(nsdm.sized(190).sized(-190))
 top.shapes(layout.layer(*LAYERS["hvntm"])).insert(kinds["ndiff"].sized(185).merged().sized(350).sized(-350))
-top.shapes(layout.layer(*LAYERS["hvi"])).insert(top.bbox())
+# hvdifftap.22 asks 0.18 um of hvi around the outer taps, which reach the block's edge
+top.shapes(layout.layer(*LAYERS["hvi"])).insert(top.bbox().enlarged(180, 180))
 
 # ports
 label("met3", "out", out_bus)

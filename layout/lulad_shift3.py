@@ -226,7 +226,8 @@ top.shapes(layout.layer(*LAYERS["nwell"])).insert(v3_well)
 top.shapes(layout.layer(*LAYERS["psdm"])).insert((kinds["pdiff"] + kinds["ptap"]).sized(525).sized(-400))
 top.shapes(layout.layer(*LAYERS["nsdm"])).insert((kinds["ndiff"] + kinds["ntap"]).sized(525).sized(-400))
 top.shapes(layout.layer(*LAYERS["hvntm"])).insert(kinds["ndiff"].sized(585).sized(-400))
-top.shapes(layout.layer(*LAYERS["hvi"])).insert(top.bbox())
+# hvdifftap.22 asks 0.18 um of hvi around the outer taps, which reach the block's edge
+top.shapes(layout.layer(*LAYERS["hvi"])).insert(top.bbox().enlarged(180, 180))
 
 # ports
 label("met1", "vss", vss_rail)

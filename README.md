@@ -116,17 +116,17 @@ Each is a patch that signoff applies to a copy of the project, and each was caug
 
 ## Drawn blocks
 
-Each block is drawn by a short klayout.db script in layout/ that writes build/gds/CELL.gds (`make gds`). The pictures are made by `make pictures`.
+Each block is drawn by a short klayout.db script in layout/ that writes build/gds/CELL.gds (`make gds`). The pictures are made by `make pictures`. The sign-off's DRC (the kit's KLayout deck and Magic's full rules) does not report SKY130's rules on the extent of the thick-oxide marker hvi, hvdifftap.21 to .23 (no diff or tap across its edge, 0.18 um of hvi around each diff and tap inside it, 0.18 um from it to each outside). lulad.hvi checks them on the seven GDS in `make test` and fails on any miss; every block draws hvi at least 0.18 um beyond its diffusions and taps.
 
 | Block | Size | Matching and high voltage |
 |---|---|---|
 | lulad_vtoi | 93.7 x 72.9 um | input pair ABBAABBA over BAABBAAB, load pair ABBAABBAABBA, R1 as 24 interleaved 52 um segments with a dummy at each end |
 | lulad_mirror | 275.5 x 165.8 um | point-symmetric array of two-finger 1.08/3 um units with dummy rows and columns, interleaved 9 V and 6 V sinks, cascodes in isolated p-wells in one deep n-well |
-| lulad_fshift | 21.7 x 7.2 um | each clamp in its own n-well tied to its source, n-wells at different potentials 2.0 um apart, a 50 fF MIM from out to hv over the latch |
+| lulad_fshift | 22.0 x 7.6 um | each clamp in its own n-well tied to its source, n-wells at different potentials 2.0 um apart, a 50 fF MIM from out to hv over the latch |
 | lulad_railgen | 77.6 x 103.0 um | R2 as one serpentine of six 11-leg segments over an n-well tied to the rail, with a dummy leg at each side and the tap resistor at its end, under the 5 pF hold MIM; replica diode and follower side by side in the same orientation; the clamp in its own n-well at vbias; the rail well 1 um inside each side edge, so two copies side by side keep 2 um between their wells |
 | lulad_sinkgate | 130.0 x 113.0 um | divider and tail as segmented resistors in one array; the lockout pair ABBA between the divider's ra and nd taps; NMOS in a p-tap ring, PMOS in one n-well at VDD; the three MIM capacitors beside hold, over and released |
-| lulad_shift3 | 21.8 x 10.1 um | input inverter in a VDD n-well 2 um from the v3 well; latch and output buffer in the v3 well, the buffer on the side of out; the 20 um channel of the pull-up that acts without VDD sets the width |
-| lulad_outstage | 46.2 x 31.0 um | S9, S6, M6u and S6's weak pulls in one v9 n-well; XI6P, M3u and the S3 limiter (body at v6) in a v6 n-well 3.8 um away; each well in an n-tap ring and the NMOS devices in three p-tap compartments, with the clamps of S3's weak pull in a row under it; out on a 3.95 um met3 bus, 2.5 mA/um at 10 mA against the 6.8 mA/um average that the kit's technology LEF gives for met3 at 90 C (it gives none at 105 C) |
+| lulad_shift3 | 22.1 x 10.5 um | input inverter in a VDD n-well 2 um from the v3 well; latch and output buffer in the v3 well, the buffer on the side of out; the 20 um channel of the pull-up that acts without VDD sets the width |
+| lulad_outstage | 46.5 x 31.4 um | S9, S6, M6u and S6's weak pulls in one v9 n-well; XI6P, M3u and the S3 limiter (body at v6) in a v6 n-well 3.8 um away; each well in an n-tap ring and the NMOS devices in three p-tap compartments, with the clamps of S3's weak pull in a row under it; out on a 3.95 um met3 bus, 2.5 mA/um at 10 mA against the 6.8 mA/um average that the kit's technology LEF gives for met3 at 90 C (it gives none at 105 C) |
 
 The four blocks drawn after the core, and the rail generator's R2 in particular, keep their schematic sizes: Magic counts each bend of the serpentine at its 1 um pitch as 1 um of length, so each R2 segment of 11 legs of 75.725 um extracts as 842.975 um against 843 um. The sink gate's resistors are listed in its schematic segment by segment, as drawn, because each segment carries its own contact heads.
 
@@ -182,7 +182,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 | command | what it does |
 |---|---|
 | `make drive` | builds the netlists, runs the drive bench at tt_27C_1v80 (0-3-6-9-6-3-0 at 80 kHz) and plots the output to build/drive_tt.png |
-| `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite and `signoff run` on every configuration in signoff/ |
+| `make test` | builds everything from source (sequencer netlist, routed sequencer, layouts, extractions), runs the pytest suite, the thick-oxide marker check `python3 -m lulad.hvi` on every drawn block, and `signoff run` on every configuration in signoff/ |
 | `make flow` | places and routes the sequencer with the kit's stock ORFS flow into build/flow (about two minutes) |
 | `make plots RUN=build/signoff/lulad` | the datasheet's plots and electrical table in doc/, from the folder of a sign-off run |
 | `make crossings` | every block's short bench and the power-up benches at nine corner crossings, vdd_first at trim code 31, together at a tenth, drive at one crossing and the 2 us re-apply at tt, into doc/corners.rst (outside CI, 102 runs in about 56 minutes with 8 jobs) |
@@ -207,7 +207,7 @@ The `.ci/run` at dfa35d6 took 52.5 minutes (3152 s) for `make test` on 8 cores w
 | model/ | the Verilog-A model and the model bench's decks |
 | tb/ | the sequencers' Icarus testbenches and lulad_seq's reset test on the routed netlist |
 | benches/ | ngspice decks of the sign-off benches (lulad6's in benches/lulad6/), the trim decks, and the configurations of the crossing and mismatch runs |
-| lulad/ | measurements, the safe-operating-area check, the trim search, the latch trip margin, the model fit, the logic, flow and reset benches, the finger merge, the crossing and mismatch reports, the plots and the datasheet table |
+| lulad/ | measurements, the safe-operating-area check, the trim search, the latch trip margin, the model fit, the logic, flow and reset benches, the finger merge, the thick-oxide marker check, the crossing and mismatch reports, the plots and the datasheet table |
 | tests/ | pytest suite, with its own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the open items |
 | doc/ | datasheet and its electrical table, design review, design failures, crossings of lulad and lulad6, mismatch runs, plots |
