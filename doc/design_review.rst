@@ -324,7 +324,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - degrades the CI budget
      - As D3: the clock runs only where the sequencer acts and each run is cut to what its figures need.
      - .ci/run's wall time and doc/bench_time.rst.
-     - met, 13.7 minutes on 8 cores with 81 minutes of CPU time before lulad6, and 24.8 minutes with lulad6 (143 minutes of run time, .ci/run at 322f945), then 52.5 minutes (328 minutes of run time, .ci/run at dfa35d6) on a machine about twice as slow, open in signoff/pending
+     - met, 13.7 minutes on 8 cores with 81 minutes of CPU time before lulad6, and 24.8 minutes with lulad6 (143 minutes of run time, .ci/run at 322f945), 52.5 minutes (328 minutes of run time, .ci/run at dfa35d6) on a slower machine, and 19.6 minutes (113 minutes of run time, .ci/run at 97c4687)
    * - E4
      - The plan put M6d and its limiter in the output stage's v9 n-well, but they are NMOS devices in the substrate, and XI6P needs a well at v6.
      - would fail LVS or DRC

@@ -169,7 +169,7 @@ Sink gate spacing
    met3 islands under the MIM connections were below the 0.24 um2 minimum area (m3.6), and the via2 strapping a MIM bottom plate sat 0.05 um from capm where 0.1 um is needed (capm.8). Both were mended in the script.
 
 Thick-oxide marker on the block edge
-   The 3 V shifter, the output stage and the floating shifter drew hvi as the block's bounding box, which their outer taps' implants set, so a tap lay 0.125 um inside the marker's edge where hvdifftap.22 asks 0.18 um (one in each shifter, two in the output stage). The sign-off's DRC, the kit's KLayout deck and Magic's rules, does not report that rule. Fix: hvi is drawn 0.18 um beyond each of these blocks, and lulad.hvi checks hvdifftap.21 to .23 on every drawn block in make test. The extractions are unchanged.
+   The 3 V shifter, the output stage and the floating shifter drew hvi as the block's bounding box, which their outer taps' implants set, so a tap lay 0.125 um inside the marker's edge where hvdifftap.22 asks 0.18 um (one in each shifter, two in the output stage). Neither the kit's KLayout deck nor Magic's rules, which the sign-off's DRC runs, report that rule. Fix: hvi is drawn 0.18 um beyond each of these blocks, and lulad.hvi checks hvdifftap.21 to .23 on every drawn block in make test. The extractions are unchanged.
 
 The sink gate's wiring and the D4 settle
    With all seven analog blocks extracted, make crossings gave 18.04 us of vbias6 settle in supply_order at ff, 105 C, VDD 1.98 V, passives high, after VDD came back in 1 us from its dip, against 15.87 us with only the core drawn and 20 us allowed. Scratch runs of the drawn sink gate alone in supply_order at ss_n40C_1v62 gave about 1.3 us of the change, from the wiring on its slow nodes (about 24 fF on e and 18 fF on over). Not mended: the over node's capacitor to VDD, cut from 70 to 20 fF for D4, must still carry over up with a 1 us VDD ramp, and a smaller one was not tried. The review's 15 us aim stays open in signoff/pending.

@@ -177,7 +177,7 @@ Untrimmed, rail - vbias over the 30 dies spans 4.385 to 4.539 V on the 9 V gener
 
 ## Use
 
-The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the assembled macro, not built yet, CI's run time, the settle aim of review finding D4 and lulad6's sink headroom.
+The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt (klayout among them, installed by the commands below). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in [signoff/pending](signoff/pending), which CI prints: the assembled macro, not built yet, the settle aim of review finding D4 and lulad6's sink headroom.
 
 | command | what it does |
 |---|---|
@@ -194,7 +194,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` at dfa35d6 took 52.5 minutes (3152 s) for `make test` on 8 cores with four configurations, against 24.8 minutes (1486 s) at 322f945, over the 30 minutes that CI aims at. The flow took 158 s of the build, signoff's spec check of lulad 29.7 minutes and of lulad6 17.2 minutes, and lulad_blocks and lulad_core under a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 328 minutes (214 for lulad, 108 for lulad6). Most of the rise is the machine: lulad6's runs, which did not change, took 108 minutes against 54 at 322f945, and the flow 158 s against 85 s, so this machine runs the same work about twice as slowly. The bench together adds 26.5 minutes of run time here (three runs of 454 to 574 s). On 2 cores of this machine CI cannot take less than about 164 minutes, over the 120-minute limit, and at the speed of the 322f945 run about 80 minutes. The overrun is listed in signoff/pending. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` at 97c4687 took 19.6 minutes (1174 s) for `make test` on 8 cores with four configurations, and 19.6 minutes of wall time with 115.5 minutes of CPU time (user and system) for the whole of `.ci/run`. The flow took 73 s of the build, signoff's spec check of lulad 9.8 minutes and of lulad6 7.1 minutes, and lulad_blocks and lulad_core under a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 113 minutes (70 for lulad, 41 for lulad6), and the bench together takes 8.8 minutes of them (three runs of 149 to 189 s). On 2 cores that CPU time needs at least about 58 minutes, within the 120-minute limit. The run at dfa35d6 had taken 52.5 minutes (3152 s) with 328 minutes of run time on a slower machine (108 minutes for lulad6's runs against 41 here), and the one at 322f945 24.8 minutes with 143. The runs at dfa35d6 and 97c4687 gave the same electrical table, as the three widened thick-oxide markers leave every extraction unchanged. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
