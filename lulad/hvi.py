@@ -10,8 +10,8 @@ import sys
 import klayout.db as db
 
 HVI, DIFF, TAP = (75, 20), (65, 20), (65, 44)
-ENCLOSURE_NM = 180   # hvdifftap.22
-SPACE_NM = 180       # hvdifftap.23
+ENCLOSURE_UM = 0.18   # hvdifftap.22
+SPACE_UM = 0.18       # hvdifftap.23
 
 
 def region(layout, cell, layer):
@@ -35,13 +35,14 @@ def misses(layout):
     for shape in difftap.overlapping(hvi).not_inside(hvi).each():
         found.append(("hvdifftap.21", place(shape.bbox(), dbu), "diff or tap straddles hvi"))
     inside = difftap.inside(hvi)
-    for pair in hvi.enclosing_check(inside, ENCLOSURE_NM, False, db.Metrics.Euclidian).each():
+    enclosure, space = round(ENCLOSURE_UM / dbu), round(SPACE_UM / dbu)
+    for pair in hvi.enclosing_check(inside, enclosure, False, db.Metrics.Euclidian).each():
         found.append(("hvdifftap.22", place(pair.bbox(), dbu),
-                      f"{pair.distance() * dbu:.3f} um of hvi around diff or tap, 0.18 um asked"))
+                      f"{pair.distance() * dbu:.3f} um of hvi around diff or tap, {ENCLOSURE_UM} um asked"))
     outside = difftap.not_overlapping(hvi)
-    for pair in outside.separation_check(hvi, SPACE_NM, False, db.Metrics.Euclidian).each():
+    for pair in outside.separation_check(hvi, space, False, db.Metrics.Euclidian).each():
         found.append(("hvdifftap.23", place(pair.bbox(), dbu),
-                      f"{pair.distance() * dbu:.3f} um from diff or tap outside hvi to hvi, 0.18 um asked"))
+                      f"{pair.distance() * dbu:.3f} um from diff or tap outside hvi to hvi, {SPACE_UM} um asked"))
     return found
 
 
