@@ -194,7 +194,7 @@ The sign-off tool `signoff` is required, with ngspice 45, OpenVAF, Yosys with re
 
 ## Run time
 
-The `.ci/run` at 97c4687 took 19.6 minutes (1174 s) for `make test` on 8 cores with four configurations, and 19.6 minutes of wall time with 115.5 minutes of CPU time (user and system) for the whole of `.ci/run`. The flow took 73 s of the build, signoff's spec check of lulad 9.8 minutes and of lulad6 7.1 minutes, and lulad_blocks and lulad_core under a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 113 minutes (70 for lulad, 41 for lulad6), and the bench together takes 8.8 minutes of them (three runs of 149 to 189 s). On 2 cores that CPU time needs at least about 58 minutes, within the 120-minute limit. The run at dfa35d6 had taken 52.5 minutes (3152 s) with 328 minutes of run time on a slower machine (108 minutes for lulad6's runs against 41 here), and the one at 322f945 24.8 minutes with 143. The runs at dfa35d6 and 97c4687 gave the same electrical table, as the three widened thick-oxide markers leave every extraction unchanged. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
+The `.ci/run` at 97c4687 took 19.6 minutes (1174 s) for `make test` on 8 cores with four configurations, and 19.6 minutes of wall time with 115.5 minutes of CPU time (user and system) for the whole of `.ci/run`. The flow took 73 s of the build, signoff's spec check of lulad 9.8 minutes and of lulad6 7.1 minutes, and lulad_blocks and lulad_core under a minute each, where signoff runs benches and corners side by side and each ngspice run takes one core. Timed from the files of each run folder, the runs of the four configurations add up to 113 minutes (70 for lulad, 41 for lulad6), and the bench together takes 8.8 minutes of them (three runs of 149 to 189 s). On 2 cores that CPU time needs at least about 58 minutes, within the 120-minute limit. A second `.ci/run` at ab24a8d, which changes only how lulad.hvi converts its distances, took 17.7 minutes (1064 s) for `make test`, 17.7 minutes of wall time and 105.3 minutes of CPU time, with the same verdicts. The run at dfa35d6 had taken 52.5 minutes (3152 s) with 328 minutes of run time on a slower machine (108 minutes for lulad6's runs against 41 here), and the one at 322f945 24.8 minutes with 143. The runs at dfa35d6 and 97c4687 gave the same electrical table, as the three widened thick-oxide markers leave every extraction unchanged. [doc/bench_time.rst](doc/bench_time.rst) shows each shortened bench beside its earlier deck at every corner.
 
 ## Layout of the repository
 
